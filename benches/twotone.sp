@@ -1,0 +1,45 @@
+MetroLinear mixer two-tone intercept, tones at 2.400 and 2.425 GHz, -15 dBm each
+
+.include ../ip/mixer.spice
+
+.param pin_dbm=-15
+.param vrf={sqrt(8*100*1e-3*10**(pin_dbm/10))/2}
+
+* SUPPLY
+VDD vdd 0 {vdd}
+
+* LO
+* 0 dBm differential from 100 ohm, riding on the VLO pin.
+VLOP lop_src vlo sin(0 0.4472 2.3G)
+VLON lon_src vlo sin(0 -0.4472 2.3G)
+RLOP lop_src lop 50
+RLON lon_src lon 50
+
+* RF
+* Available power pin_dbm per tone from 100 ohm differential, riding on the VCM pin.
+VRFP1 rfp_src rfp_mid sin(0 {vrf} 2.4G)
+VRFP2 rfp_mid vcm sin(0 {vrf} 2.425G)
+VRFN1 rfn_src rfn_mid sin(0 {-vrf} 2.4G)
+VRFN2 rfn_mid vcm sin(0 {-vrf} 2.425G)
+RRFP rfp_src rfp 50
+RRFN rfn_src rfn 50
+
+* DUT
+XDUT vdd 0 rfp rfn lop lon ifp ifn vcm vlo mlm_mixer
+
+* IF LOAD
+RLP ifp 0 5k
+CLP ifp 0 1p
+RLN ifn 0 5k
+CLN ifn 0 1p
+
+.save v(ifp) v(ifn) v(rfp) v(rfn)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5p 95n 0 5p
+wrdata twotone.txt v(ifp) v(ifn) v(rfp) v(rfn)
+.endc
+
+.end
