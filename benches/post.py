@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from metrolinear import spectrum  # noqa: E402
+from metrolinear import noise, spectrum  # noqa: E402
 
 
 def mixing_figures(record, start, length):
@@ -29,9 +29,23 @@ def twotone_figures(record, start, length, pin_dbm):
     }
 
 
+def noise_figures(record, start, length, folder):
+    psd = noise.read_row(Path(folder) / "noise_psd.txt", ["s_in_tc", "s_out_bal"])
+    output = spectrum.tone_amplitude(record["time"], spectrum.differential(record, *spectrum.IF_PAIR), 100e6, start, length)
+    source = spectrum.tone_amplitude(record["time"], spectrum.differential(record, "v(rfp_src)", "v(rfn_src)"), 2.4e9, start, length)
+    figure = noise.nf_dsb(psd["s_in_tc"], psd["s_out_bal"], output / source)
+    return {
+        "nf_dsb_db": figure.db,
+        "nf_tc_term": figure.transconductor_term,
+        "nf_out_term": figure.output_term,
+        "gain_source_db": 20 * math.log10(output / source),
+        "if_cm_drift_mv": spectrum.common_mode_drift_mv(record, start, length),
+    }
+
+
 def main():
     parser = argparse.ArgumentParser(description="Spectrum figures from a whole-mixer record in $SIGNOFF_DIR.")
-    parser.add_argument("bench", choices=["mixing", "twotone"])
+    parser.add_argument("bench", choices=["mixing", "twotone", "noise"])
     parser.add_argument("--pin-dbm", type=float, help="available input power per tone (twotone)")
     parser.add_argument("--start-ns", type=float, default=50.0, help="window start")
     parser.add_argument("--length-ns", type=float, default=40.0, help="window length, whole 25 MHz periods")
@@ -48,9 +62,11 @@ def main():
         record = spectrum.read_wrdata(Path(folder) / f"{args.bench}.txt")
         if args.bench == "mixing":
             figures = mixing_figures(record, start, length)
+        elif args.bench == "noise":
+            figures = noise_figures(record, start, length, folder)
         else:
             figures = twotone_figures(record, start, length, args.pin_dbm)
-    except spectrum.WaveformError as error:
+    except (spectrum.WaveformError, noise.NoiseError) as error:
         sys.exit(f"post.py: {error}")
 
     for name, value in figures.items():
