@@ -33,13 +33,28 @@ CLP ifp 0 1p
 RLN ifn 0 5k
 CLN ifn 0 1p
 
-.save v(ifp) v(ifn) v(rfp) v(rfn)
+.save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.xgm.sp) v(xdut.xgm.sn) v(xdut.ia) v(xdut.ib)
+.save @n.xdut.xcore.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.xm2.nsg13_lv_nmos[ids]
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 5p 95n 0 5p
 wrdata twotone.txt v(ifp) v(ifn) v(rfp) v(rfn)
+
+* HEADROOM
+* MP+ drains into IB and MP- into IA, each from its own degenerated source.
+let mpp_vsd = v(xdut.xgm.sp) - v(xdut.ib)
+let mpn_vsd = v(xdut.xgm.sn) - v(xdut.ia)
+meas tran mpp_vsd_min min mpp_vsd from=55n to=95n
+meas tran mpn_vsd_min min mpn_vsd from=55n to=95n
+let mp_vsd_min = (mpp_vsd_min lt mpn_vsd_min) ? mpp_vsd_min : mpn_vsd_min
+let quad_a = @n.xdut.xcore.xm1.nsg13_lv_nmos[ids] + @n.xdut.xcore.xm2.nsg13_lv_nmos[ids]
+meas tran quad_least min quad_a from=55n to=95n
+meas tran quad_mean avg quad_a from=55n to=95n
+let mp_vsd_min_mv = 1e3 * mp_vsd_min
+let quad_min_ratio = quad_least / quad_mean
+print mp_vsd_min_mv quad_min_ratio
 .endc
 
 .end
