@@ -33,10 +33,11 @@ XMNQ nq nq VSS VSS sg13_lv_nmos w=10u l=2u ng=4       ; I_Q diode, NMOS side
 * The quad reference is open loop and follows I_GM, so it has no zero state of its own.
 
 * RF COMMON MODE
-* MN at 1/24, fed with the quad share (I_Q) and the source share (I_GM) of
-* the MN current, so the source share tracks VBP and the quad current stays flat.
-XMCQ VCM pq VDD VDD sg13_lv_pmos w=40u l=2u ng=8 ; I_Q
-XMCG VCM pgm VDD VDD sg13_lv_pmos w=116u l=2u ng=24 ; 2.9 I_GM
+* MN at 1/24, fed mostly from I_GM so that its current rises with temperature
+* and its gm holds, which a flat current would lose at fast_hot. The I_Q share
+* keeps the quad current from collapsing at slow_cold, where I_GM is lowest.
+XMCQ VCM pq VDD VDD sg13_lv_pmos w=40u l=2u ng=8 ; I_Q, 28 uA
+XMCG VCM pgm VDD VDD sg13_lv_pmos w=116u l=2u ng=24 ; 2.9 I_GM, 98 uA
 XMNR VCM VCM VSS VSS sg13_lv_nmos w=2u l=0.2u ng=1 ; MN at 1/24
 XCCM1 VCM VSS cap_cmim w=58u l=58u ; 20 pF in all, a low impedance for the rectified MP current at 25 MHz
 XCCM2 VCM VSS cap_cmim w=58u l=58u
@@ -55,13 +56,13 @@ XCBP VBP VDD cap_cmim w=36u l=36u ; 2 pF, holds VBP against the A and B swing on
 XRPG VCM SPG VSS rppd w=1u l=64u b=0 ; 8 R
 XMPG VPG VPG SPG VDD sg13_lv_pmos w=12u l=0.13u ng=6 ; MP at 1/8
 XMPGC VPG ncas npg VSS sg13_lv_nmos w=0.75u l=0.5u ng=1
-XMPGS npg ngm VSS VSS sg13_lv_nmos w=0.75u l=2u ng=1 ; I_GM / 27, so MP carries about 10 uA at tt
+XMPGS npg ngm VSS VSS sg13_lv_nmos w=0.75u l=2u ng=1 ; I_GM / 27, so MP carries about 8 uA at tt
 XCPG VPG VSS cap_cmim w=36u l=36u ; 2 pF, an RF ground for the MP gates
 
 * LO AND FOLLOWER GATES
 * Both replicas stand on one resistor that copies the level of A and B at LO
 * crossover, so VLO and VFOL are that level plus a switch or follower VGS.
-XRA ALEVEL VSS VSS rppd w=1u l=16u b=0 ; 4.2 kohm, 0.35 V at 84 uA
+XRA ALEVEL VSS VSS rppd w=1u l=16u b=0 ; 4.2 kohm, 0.26 V at 63 uA
 XMLR VLO VLO ALEVEL VSS sg13_lv_nmos w=2u l=0.2u ng=1 ; switch at 1/16
 XMLS VLO pq VDD VDD sg13_lv_pmos w=80u l=2u ng=16 ; 2 I_Q
 XMFR VFOL VFOL ALEVEL VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; follower at 1/4

@@ -5,7 +5,7 @@ XRTP RFP VCM VSS rppd w=8u l=1.27u b=0 ; 50 ohm, matches the source half and hal
 XRTN RFN VCM VSS rppd w=8u l=1.27u b=0
 
 * MAIN PAIR
-XMNP IA RFP VSS VSS sg13_lv_nmos w=48u l=0.2u ng=24 ; 2.4 mA at 50 uA/um, 14 mS, L above minimum for lower DIBL
+XMNP IA RFP VSS VSS sg13_lv_nmos w=48u l=0.2u ng=24 ; 2.2 mA and 14 mS at tt, L above minimum for lower DIBL
 XMNN IB RFN VSS VSS sg13_lv_nmos w=48u l=0.2u ng=24
 
 * DERIVATIVE SUPERPOSITION BRANCHES
@@ -14,7 +14,7 @@ XMNN IB RFN VSS VSS sg13_lv_nmos w=48u l=0.2u ng=24
 * their third-order currents, of opposite sign, subtract.
 XRP RFP SP VSS rppd w=1u l=8u b=0 ; 2.1 kohm, degeneration that sets how much g2 feeds back into g3
 XRN RFN SN VSS rppd w=1u l=8u b=0
-XMPP IB VPG SP VDD sg13_lv_pmos w=96u l=0.13u ng=48 ; weak inversion at about 10 uA, VPG set by the bias replica
+XMPP IB VPG SP VDD sg13_lv_pmos w=96u l=0.13u ng=48 ; weak inversion at about 8 uA, wide so that I stays well below its specific current
 XMPN IA VPG SN VDD sg13_lv_pmos w=96u l=0.13u ng=48
 
 * WIRING ESTIMATES

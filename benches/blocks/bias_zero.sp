@@ -5,7 +5,7 @@ VSUP supply 0 {vdd}
 RSUP supply vdd 1
 
 * REFERENCE UNDER TEST
-* The output ports have no replicas behind them yet and are left open.
+* The output ports carry only their own replicas and decoupling here.
 XDUT vdd 0 vcm vpg vlo vfol vbp vbg vbn mlm_bias
 
 * ZERO STATE
