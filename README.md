@@ -1,0 +1,65 @@
+# MetroLinear Mixer
+
+MetroLinear is a 1.2 V double-balanced down-conversion mixer for IHP SG13G2. It converts a 2.4 GHz RF input with a 2.3 GHz LO to a 100 MHz IF, and is meant for the receive path of a low-power radio, where its input intercept sets the blocker tolerance. The RF stage is linearized by derivative superposition: each strong-inversion NMOS transconductor has a weak-inversion PMOS with a series resistor beside it, and the two third-order terms, of opposite sign, subtract.
+
+The RF input is terminated on chip in 100 ohm and converted to current by the NMOS pair. The current is injected into two low-impedance nodes (A and B), where PMOS sources supply most of the DC, small followers hold the level, and an LO-driven quad commutates the signal into rppd loads. AC-coupled PMOS followers drive the IF pins. A beta-multiplier reference with start-up biases every block and sets the RF and LO common modes.
+
+```
+ RFP/RFN --[100 ohm, tap to VCM]--> mlm_transconductor --IA/IB--> mlm_multiplier --OUTP/OUTN--> mlm_if_buffer --> IFP/IFN
+                                     MN pair, R + MP (crossed)      sources, followers, LO quad, R0   AC-coupled followers
+ LOP/LON (on VLO) ---------------------------------------------------> quad gates
+ mlm_bias: VCM (pin), VLO (pin), VPG, VFOL, VBP, VBG, VBN
+```
+
+## Results
+
+Every figure below is from the schematic netlists (no block is drawn yet), from `signoff run signoff/mixer.toml` as run by `.ci/run`. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs).
+
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Conversion gain (dB) | at least 4 | 5.08 | 5.03 | 4.17 |
+| IIP3, -15 dBm per tone (dBm) | at least +3 | +3.97 | +3.30 | +4.93 |
+| IF offset, 3 sigma of 24 samples (mV) | within 30 | 2.4 | | |
+| Start-up from a 1 us ramp (us) | at most 2 | 1.30 | 1.58 | 1.08 |
+| Start-up from the zero state (us) | at most 2 | 0.50 | 0.55 | 0.37 |
+| DSB noise figure, .noise estimate (dB) | at most 16 | 15.0 | | |
+| Supply power (mW) | at most 18 | 8.7 | | |
+| Model agreement (dB) | within 1.5 | not built | | |
+
+The IIP3 stretch goal (+10 dBm at tt) is missed. The error budget, split by block at each corner, is in [doc/budget.md](doc/budget.md). What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+
+## Use
+
+The main job runs the mixing and two-tone benches at the typical corner and prints the gain and IIP3:
+
+    make main
+
+The tests:
+
+    make test
+
+The sign-off command `signoff` is a tool that this project needs. It judges the benches at every corner against the locked limits; only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. `bash .ci/run` installs what it uses, runs the tests and the whole sign-off run, and prints the pending list.
+
+Other needs: ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, and Python 3 with the packages in `requirements.txt`.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `ip/` | one SPICE subcircuit per block, and the top `mlm_mixer` (wiring only) |
+| `benches/` | whole-mixer ngspice decks and their post script |
+| `benches/blocks/` | the bias and IF buffer blocks' own decks |
+| `metrolinear/` | spectrum and intercept code, the noise-figure formula and the error budget |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the design review, the budget and the design notes |
+
+## Ports of mlm_mixer
+
+| Port | Use |
+|---|---|
+| VDD, VSS | 1.08 to 1.32 V supply |
+| RFP, RFN | RF input, terminated in 100 ohm to VCM |
+| LOP, LON | LO input, 0 dBm differential, DC level from VLO |
+| IFP, IFN | IF output, into 5 kohm in parallel with 1 pF each |
+| VCM | RF common mode (output, 20 pF on chip) |
+| VLO | LO common mode (output, for the LO source to ride on) |
