@@ -110,44 +110,22 @@ def window_mean(record, values, start=START, length=LENGTH):
 
 def read_sweep(path, names, half=SWEEP_HALF):
     """Columns of a DC sweep written by wrdata, checked to cover +-half of the open-circuit voltage."""
-    path = Path(path)
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise BudgetError(f"{path}: {error.strerror}") from error
-    if not text.endswith("\n"):
-        raise BudgetError(f"{path}: last line is cut off")
-    lines = text.splitlines()
-    header = lines[0].split() if lines else []
-    if not header or header[0] != "v-sweep":
-        raise BudgetError(f"{path}: first line is not a header starting with v-sweep")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise BudgetError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise BudgetError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-    if len(rows) < 8:
-        raise BudgetError(f"{path}: {len(rows)} rows")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise BudgetError(f"{path}: value that is not finite")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise BudgetError(f"{path}: sweep does not increase")
+        table = spectrum.read_wrdata(path, scale="v-sweep")
+    except spectrum.WaveformError as error:
+        raise BudgetError(str(error)) from None
+    if len(table["v-sweep"]) < 8:
+        raise BudgetError(f"{path}: {len(table['v-sweep'])} rows")
 
     # The deck sweeps one side of the source, so the open-circuit differential voltage is twice the sweep.
-    volts = 2 * table[:, 0]
+    volts = 2 * table["v-sweep"]
     if volts[0] > -half * (1 - 1e-6) or volts[-1] < half * (1 - 1e-6):
         raise BudgetError(f"{path}: sweep reaches {volts[0]:.3f} to {volts[-1]:.3f} V, not +-{half:g} V")
     columns = {"volts": volts}
     for name in names:
-        if name not in header[1:]:
+        if name not in table or name == "v-sweep":
             raise BudgetError(f"{path}: no column {name}")
-        columns[name] = table[:, header.index(name)]
+        columns[name] = table[name]
     return columns
 
 

@@ -25,7 +25,7 @@ class Intercept(NamedTuple):
 
 # READING
 
-def read_wrdata(path):
+def read_wrdata(path, scale="time"):
     """Columns of an ngspice wrdata file (wr_vecnames, wr_singlescale) keyed by header name."""
     try:
         with open(path) as file:
@@ -41,8 +41,8 @@ def read_wrdata(path):
     lines = text.splitlines()
 
     names = lines[0].split()
-    if not names or names[0] != "time":
-        raise WaveformError(f"{path}: first line is not a header starting with time")
+    if not names or names[0] != scale:
+        raise WaveformError(f"{path}: first line is not a header starting with {scale}")
     if len(set(names)) != len(names):
         raise WaveformError(f"{path}: repeated column name in header")
 
@@ -63,7 +63,7 @@ def read_wrdata(path):
         raise WaveformError(f"{path}: value that is not finite")
     steps = np.diff(table[:, 0])
     if np.any(steps <= 0):
-        raise WaveformError(f"{path}:{int(np.argmax(steps <= 0)) + 3}: time does not increase")
+        raise WaveformError(f"{path}:{int(np.argmax(steps <= 0)) + 3}: {scale} does not increase")
     return {name: table[:, index] for index, name in enumerate(names)}
 
 
