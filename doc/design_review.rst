@@ -105,7 +105,7 @@ simulation that shows it. Figures come from the schematic netlists in
      - The LO lifts nodes A and B at each LO peak until MP has too little
        source-drain voltage to stay in weak-inversion saturation.
      - costs margin
-     - Holds. MP keeps only 47 mV at tt (51 to 61 mV at the other corners)
+     - Holds. MP keeps only 47 mV at tt (56 to 61 mV at the other corners)
        under the two tones. Holding the quad off at crossover was simulated
        and moved the signal current into the followers, costing gain and
        IIP3, so it was not taken. Still open.

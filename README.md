@@ -25,8 +25,10 @@ Every figure below is from the schematic netlists (no block is drawn yet), from 
 | DSB noise figure, .noise estimate (dB) | at most 16 | 15.0 | | |
 | Supply power (mW) | at most 18 | 8.7 | | |
 | Model agreement (dB) | within 1.5 | not built | | |
+| Least MP source-drain voltage, two tones (mV), own row | at least 100 | 46.7 | 61.5 | 56.1 |
+| Least quad current over its mean, two tones, own row | at least 0.2 | 0.062 | 0.0063 | 0.19 |
 
-The IIP3 stretch goal (+10 dBm at tt) is missed. The error budget, split by block at each corner, is in [doc/budget.md](doc/budget.md). What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+The IIP3 stretch goal (+10 dBm at tt) is missed, and so are our own two headroom rows, which keep the weak-inversion branch in saturation and the quad current away from zero. The error budget, split by block at each corner, is in [doc/budget.md](doc/budget.md). What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Use
 
