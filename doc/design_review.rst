@@ -90,8 +90,9 @@ simulation that shows it. Figures come from the schematic netlists in
      - The CPU table no longer adds up once settling, faults and the drawn
        blocks are included.
      - costs margin
-     - The whole sign-off run of the schematic takes about a minute of wall
-       time on 8 cores, so there is room for the model and the layout.
+     - The whole CI run, sign-off and the planted start-up fault included,
+       took 94 s of wall time on 8 cores in a clean clone, so there is room
+       for the model and the layout.
      - ``.ci/run`` wall time
    * - S1
      - The noise formula divides the output term by the pin-referred gain,
