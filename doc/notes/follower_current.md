@@ -6,4 +6,4 @@ Cause: node A falls at each crossover, so the follower conducts exactly while th
 
 Fix: the follower replica runs at I_Q/4, so the followers carry about 30 uA at balance. This gained 0.2 dB of gain and 0.3 dB of IIP3 at every corner. Holding the quad off at crossover with stronger followers was also simulated; it moved up to a quarter of the RF current into the followers and lowered the gain, so it was not taken.
 
-Figures are from ad-hoc ngspice runs of the schematic at tt, outside the repository, with the bias replicas fed by ideal currents where the bias block was not built yet.
+The gain and IIP3 changes are from `signoff sim signoff/mixer.toml mixing twotone` at the three corners, and the follower currents from ad-hoc runs at tt, all on the schematic.
