@@ -48,7 +48,7 @@ CHLN hifn 0 1p
 
 .control
 let runs = 0
-while runs < 2
+while runs lt 2
   tran 2n 5u 0 4n
 
 * ERRORS
