@@ -1,11 +1,21 @@
 BUDGET_RUN = build/signoff/mixer.sim.budget/spec/budget
 BUDGET_CORNERS = tt slow_cold fast_hot
 
-.PHONY: build main test signoff budget
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-# No block is compiled or drawn yet, so the build checks that the configuration reads.
-build:
+.PHONY: build layout main test signoff budget
+
+build: layout
 	signoff validate signoff/mixer.toml
+
+layout: build/layout/mlm_transconductor.gds
+
+# Magic leaves EXTBlock off its rppd, so it is added to a copy of its GDS.
+build/layout/mlm_transconductor.gds: layout/transconductor.tcl layout/extblock.py
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/transconductor.tcl < /dev/null
+	klayout -b -r layout/extblock.py -rd source=build/layout/mlm_transconductor.magic.gds -rd target=$@
 
 main:
 	signoff sim signoff/mixer.toml mixing twotone --corner tt
