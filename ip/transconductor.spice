@@ -17,10 +17,4 @@ XRN RFN SN VSS rppd w=1u l=8u b=0
 XMPP IB VPG SP VDD sg13_lv_pmos w=96u l=0.13u ng=48 ; weak inversion at about 8 uA, wide so that I stays well below its specific current
 XMPN IA VPG SN VDD sg13_lv_pmos w=96u l=0.13u ng=48
 
-* WIRING ESTIMATES
-XWRP RFP VSS cparasitic c=40f ; pad side route and termination
-XWRN RFN VSS cparasitic c=40f
-XWIA IA VSS cparasitic c=25f ; crossed drain routes to the multiplier
-XWIB IB VSS cparasitic c=25f
-
 .ends mlm_transconductor
