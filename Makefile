@@ -9,6 +9,7 @@ MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 build: layout
 	signoff validate signoff/mixer.toml
+	signoff validate signoff/transconductor.toml
 
 layout: build/layout/mlm_transconductor.gds
 
