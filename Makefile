@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: build layout main test signoff budget
+.PHONY: build layout picture main test signoff budget
 
 build: layout
 	signoff validate signoff/mixer.toml
@@ -17,6 +17,11 @@ layout: build/layout/mlm_transconductor.gds
 build/layout/mlm_transconductor.gds: layout/transconductor.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/transconductor.tcl < /dev/null
 	klayout -b -r layout/extblock.py -rd source=build/layout/mlm_transconductor.magic.gds -rd target=$@
+
+picture: doc/layout_transconductor.png
+
+doc/layout_transconductor.png: build/layout/mlm_transconductor.gds layout/picture.py
+	klayout -zz -r layout/picture.py -rd source=$< -rd target=$@
 
 main:
 	signoff sim signoff/mixer.toml mixing twotone --corner tt
