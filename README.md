@@ -13,7 +13,7 @@ The RF input is terminated on chip in 100 ohm and converted to current by the NM
 
 ## Results
 
-Every figure below is from the schematic netlists (no block is drawn yet), from `signoff run signoff/mixer.toml` as run by `.ci/run`. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs).
+Every figure below is from the schematic netlists, from `signoff run signoff/mixer.toml` as run by `.ci/run` before mlm_transconductor was drawn. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -30,6 +30,15 @@ Every figure below is from the schematic netlists (no block is drawn yet), from 
 
 The IIP3 stretch goal (+10 dBm at tt) is missed, and so are our own two headroom rows, which keep the weak-inversion branch in saturation and the quad current away from zero. The error budget, split by block at each corner, is in [doc/budget.md](doc/budget.md). What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
+mlm_transconductor is now drawn, and the mixer's rows take its extracted netlist (capacitance only). At tt the mixing and two-tone benches then give 4.94 dB of gain and +3.80 dBm of IIP3 (`signoff sim signoff/mixer.toml mixing twotone --corner tt`); the other corners have not been run on it yet.
+
+| mlm_transconductor (`signoff run signoff/transconductor.toml`) | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Transconductance per side at 2.4 GHz, extracted (mS) | at least 10 | 13.26 | 11.23 | 14.08 |
+| Same, schematic (mS) | | 13.40 | 11.38 | 14.25 |
+
+The layout passes the kit's DRC deck and LVS, covers 1246 um2 and carries 178 fF of extracted wiring capacitance. Its picture, [doc/layout_transconductor.png](doc/layout_transconductor.png), is made by `make picture`.
+
 ## Use
 
 The main job runs the mixing and two-tone benches at the typical corner and prints the gain and IIP3:
@@ -42,7 +51,9 @@ The tests:
 
 The sign-off command `signoff` is a tool that this project needs. It judges the benches at every corner against the locked limits; only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. `bash .ci/run` installs what it uses, runs the tests and the whole sign-off run, and prints the pending list.
 
-Other needs: ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, and Python 3 with the packages in `requirements.txt`.
+`make build` draws mlm_transconductor into build/layout with Magic (`make layout`).
+
+Other needs: ngspice 45, Magic and KLayout with the IHP SG13G2 kit under `PDK_ROOT`, and Python 3 with the packages in `requirements.txt`.
 
 ## Layout of the repository
 
@@ -50,10 +61,11 @@ Other needs: ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, and Python 3 w
 |---|---|
 | `ip/` | one SPICE subcircuit per block, and the top `mlm_mixer` (wiring only) |
 | `benches/` | whole-mixer ngspice decks and their post script |
-| `benches/blocks/` | the bias and IF buffer blocks' own decks |
+| `benches/blocks/` | the bias, IF buffer and transconductor blocks' own decks |
+| `layout/` | the Magic Tcl script that draws mlm_transconductor, the EXTBlock fix-up of its GDS and the picture script |
 | `metrolinear/` | spectrum and intercept code, the noise-figure formula and the error budget |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review, the budget and the design notes |
+| `signoff/` | the whole mixer's configuration with its locked limits, mlm_transconductor's own analog configuration, and the pending list |
+| `doc/` | the design review, the budget, the design notes and the layout picture |
 
 ## Ports of mlm_mixer
 
