@@ -20,12 +20,4 @@ XM4 OUTN LOP IB VSS sg13_lv_nmos w=32u l=0.2u ng=16
 XR0P VDD OUTP VSS rppd w=2u l=1.88u b=0 ; 280 ohm, 0.36 V drop at 1.3 mA
 XR0N VDD OUTN VSS rppd w=2u l=1.88u b=0
 
-* WIRING ESTIMATES
-XWA IA VSS cparasitic c=20f
-XWB IB VSS cparasitic c=20f
-XWOP OUTP VSS cparasitic c=30f
-XWON OUTN VSS cparasitic c=30f
-XWLP LOP VSS cparasitic c=20f
-XWLN LON VSS cparasitic c=20f
-
 .ends mlm_multiplier

@@ -1,0 +1,303 @@
+# SIZES
+# A device is drawn as equal units, one unit per pattern letter. Units keep the
+# generator's own contacts, and the rows are joined on Metal3 lanes and Metal4 trunks.
+set quad_unit     {w 2 l 0.2 nf 4}   ;# XM1..XM4, 32u/0.2u ng=16, four units each
+set source_unit   {w 4 l 0.13 nf 3}  ;# XMSA, XMSB, 24u/0.13u ng=6, two units each
+set follower_unit {w 2 l 0.13 nf 1}  ;# XMFA, XMFB, 4u/0.13u ng=2, two units each
+set load_unit     {w 1 l 1.88}       ;# XR0P, XR0N, 2u/1.88u, two 1u strips in parallel each
+
+# PATTERNS
+# Unit nets are {even strips, odd strips, gate}. The odd strips are the inner ones, so
+# nodes A and B take them to keep their diffusion small.
+set quad_top      {1 2 2 1 2 1 1 2}
+set quad_bottom   {4 3 3 4 3 4 4 3}
+set quad_nets     {1 {OUTP IA LOP} 2 {OUTN IA LON} 3 {OUTP IB LON} 4 {OUTN IB LOP}}
+set sources       {A B B A}
+set source_nets   {A {VDD IA VBP} B {VDD IB VBP}}
+set followers     {A B B A}
+set follower_nets {A {VDD IA VFOL} B {VDD IB VFOL}}
+set loads         {D P N N P D}
+set load_nets     {D VDD P OUTP N OUTN}
+
+# SPACING
+set unit_gap 0.3
+set row_gap 0.5
+set lane_width 0.3
+set lane_pitch 0.7
+set reach 0.65       ;# gate or resistor pad to its nearest channel lane
+set pad_inset 0.15   ;# pad centre inside the device box
+set load_pitch 2.0
+set trunk_width {IA 0.3 IB 0.3 VDD 0.8 OUTP 0.6 OUTN 0.6}
+# IA and IB stay near the middle, where every row that they join reaches.
+set trunk_x {IA -1.0 IB 1.0 VDD 0}
+
+# HELPERS
+set lanes {}
+
+# Coordinates are in um, snapped to the 5 nm grid.
+proc place {x1 y1 x2 y2} {
+    set values {}
+    foreach v [list $x1 $y1 $x2 $y2] {
+        lappend values [format %.3fum [expr {round($v * 200) / 200.0}]]
+    }
+    box values {*}$values
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    place $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# The kit's via procedures read the box in internal units.
+proc via {kind x y} {
+    place [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    units internal
+    sg13g2::${kind}_draw
+    units microns
+}
+
+# Lanes are painted last, once the trunks that they must reach are known.
+proc lane {net y x1 x2} {
+    global lanes
+    lappend lanes [list $net $y $x1 $x2]
+}
+
+proc stub {x y1 y2} {
+    rect m2 [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
+    via via2 $x $y2
+}
+
+proc channel {y nets x1 x2} {
+    global lane_pitch
+    set result {}
+    set k 0
+    foreach net $nets {
+        set lane_y [expr {$y - $k * $lane_pitch}]
+        lane $net $lane_y $x1 $x2
+        dict set result $net $lane_y
+        incr k
+    }
+    return $result
+}
+
+# Via coverage of a strip, so that its Metal2 reaches its own lane and stays short of
+# the others. The generator's via column is w - 0.36 long while l < 0.42, and a via of
+# 0.63 or more gives the strip its minimum Metal2 area (M2.d).
+proc coverage {w offset} {
+    set column [expr {$w - 0.36}]
+    set length [expr {abs($offset) < 0.01 ? 0.63 : max(0.63, $column / 2.0 - abs($offset) + 0.1)}]
+    set share [expr {int(ceil(100 * $length / $column))}]
+    if {abs($offset) < 0.01} {
+        return $share
+    } elseif {$offset > 0} {
+        return -$share
+    }
+    return +$share
+}
+
+# One row of MOS units, bottom edge at y and centred on x = 0, with its lanes listed
+# from the top.
+proc mos_row {name device size pattern nets lane_order y} {
+    global unit_gap lane_pitch pad_inset
+    set w [dict get $size w]
+    set nf [dict get $size nf]
+    set pitch [expr {[dict get $size l] + 0.38}]
+    set lane_top [expr {([llength $lane_order] - 1) * $lane_pitch / 2.0}]
+    set options {}
+    dict for {letter unit_nets} $nets {
+        lassign $unit_nets even odd
+        set even_offset [expr {$lane_top - [lsearch $lane_order $even] * $lane_pitch}]
+        set odd_offset [expr {$lane_top - [lsearch $lane_order $odd] * $lane_pitch}]
+        dict set options $letter [list guard 0 conn_gates [expr {$nf > 1}] {*}$size \
+            viadrn [coverage $w $even_offset] viasrc [coverage $w $odd_offset]]
+    }
+
+    set count [llength $pattern]
+    set gates {}
+    set i 0
+    foreach letter $pattern {
+        if {$i == 0} {
+            box values 0 ${y}um 0 ${y}um
+            magic::gencell sg13g2::$device ${name}_0 {*}[dict get $options $letter]
+            lassign [box values] x1 y1 x2 y2
+            set width [expr {$x2 - $x1}]
+            set left [expr {-($count * $width + ($count - 1) * $unit_gap) / 2.0}]
+            set cy [expr {($y1 + $y2) / 2.0}]
+            set lane_y [channel [expr {$cy + $lane_top}] $lane_order $left [expr {-$left}]]
+            select cell ${name}_0
+            move e ${left}um
+            select clear
+        } else {
+            set x [expr {$left + $i * ($width + $unit_gap)}]
+            box values ${x}um ${y}um ${x}um ${y}um
+            magic::gencell sg13g2::$device ${name}_$i {*}[dict get $options $letter]
+        }
+        set cx [expr {$left + $i * ($width + $unit_gap) + $width / 2.0}]
+        lassign [dict get $nets $letter] even odd gate
+        for {set strip 0} {$strip <= $nf} {incr strip} {
+            set net [expr {$strip % 2 ? $odd : $even}]
+            via via2 [expr {$cx + ($strip - $nf / 2.0) * $pitch}] [dict get $lane_y $net]
+        }
+
+        # The stub meets the gate nearest the unit centre. A lone gate pad is below
+        # the Metal2 minimum area (M2.d), so it is widened.
+        set gx [expr {$cx + (($nf - 1) / 2 + 0.5 - $nf / 2.0) * $pitch}]
+        lappend gates [list $gate $gx]
+        if {$nf == 1} {
+            foreach pad [list [expr {$y1 + $pad_inset}] [expr {$y2 - $pad_inset}]] {
+                rect m2 [expr {$gx - 0.26}] [expr {$pad - 0.145}] [expr {$gx + 0.26}] [expr {$pad + 0.145}]
+            }
+        }
+        incr i
+    }
+    return [list box [list $left $y1 [expr {-$left}] $y2] gates $gates lanes $lane_y \
+                 top [expr {$y2 - $pad_inset}] bottom [expr {$y1 + $pad_inset}]]
+}
+
+# A port is labelled on the end of its lane.
+proc port_at {name y end} {
+    global lanes
+    foreach item $lanes {
+        lassign $item net lane_y x1 x2
+        if {$net eq $name && abs($lane_y - $y) < 0.001} {
+            set x [expr {$end eq "left" ? $x1 : $x2 - 0.3}]
+            box values ${x}um [expr {$y - 0.15}]um [expr {$x + 0.3}]um [expr {$y + 0.15}]um
+            label $name c m3
+            port make
+            return
+        }
+    }
+    error "no lane for port $name"
+}
+proc gate_stubs {row side channel} {
+    foreach gate [dict get $row gates] {
+        lassign $gate net x
+        stub $x [dict get $row $side] [dict get $channel $net]
+    }
+}
+
+# CELL
+load mlm_multiplier -silent
+box values 0 0 0 0
+
+# QUAD
+# Both rows face one LO channel. Each phase has short stubs from one row and long ones
+# from the other, so LOP and LON carry the same metal.
+set q2 [mos_row q2 sg13_lv_nmos $quad_unit $quad_bottom $quad_nets {OUTN IB OUTP} 0]
+lassign [dict get $q2 box] quad_left - quad_right
+set port_left [expr {$quad_left - 2.0}]
+dict set trunk_x OUTP [expr {$quad_left - 0.8}]
+dict set trunk_x OUTN [expr {$quad_right + 0.8}]
+set lo_y [expr {[dict get $q2 top] + $reach + $lane_pitch}]
+set lo [channel $lo_y {LOP LON} $port_left $quad_right]
+set y [expr {$lo_y + $reach - $pad_inset}]
+set q1 [mos_row q1 sg13_lv_nmos $quad_unit $quad_top $quad_nets {OUTP IA OUTN} $y]
+gate_stubs $q2 top $lo
+gate_stubs $q1 bottom $lo
+
+# FOLLOWERS AND SOURCES
+# Their gates face one channel, with VBP on the lane next to the sources.
+set y [expr {[lindex [dict get $q1 box] 3] + $row_gap}]
+set fol [mos_row fol sg13_lv_nmos $follower_unit $followers $follower_nets {IA VDD IB} $y]
+set bias_y [expr {[dict get $fol top] + $reach + $lane_pitch}]
+set y [expr {$bias_y + $reach - $pad_inset}]
+set src [mos_row src sg13_lv_pmos $source_unit $sources $source_nets {VDD IA IB} $y]
+set bias [channel $bias_y {VBP VFOL} $port_left [lindex [dict get $src box] 2]]
+gate_stubs $fol top $bias
+gate_stubs $src bottom $bias
+lassign [dict get $src box] sx1 sy1 sx2 sy2
+
+# N-WELL TIE
+# A stacked rail up to Metal3, which the VDD trunk meets.
+set tap_y [expr {$sy2 + 0.6}]
+set tx1 [expr {$sx1 + 0.4}]
+set tx2 [expr {$sx2 - 0.4}]
+rect nsc $tx1 [expr {$tap_y - 0.08}] $tx2 [expr {$tap_y + 0.08}]
+rect nsd [expr {$tx1 - 0.07}] [expr {$tap_y - 0.15}] [expr {$tx2 + 0.07}] [expr {$tap_y + 0.15}]
+rect m1 [expr {$tx1 - 0.05}] [expr {$tap_y - 0.15}] [expr {$tx2 + 0.05}] [expr {$tap_y + 0.15}]
+rect via1 $tx1 [expr {$tap_y - 0.1}] $tx2 [expr {$tap_y + 0.1}]
+rect m2 [expr {$tx1 - 0.05}] [expr {$tap_y - 0.15}] [expr {$tx2 + 0.05}] [expr {$tap_y + 0.15}]
+rect via2 $tx1 [expr {$tap_y - 0.1}] $tx2 [expr {$tap_y + 0.1}]
+lane VDD $tap_y [expr {$tx1 - 0.05}] [expr {$tx2 + 0.05}]
+rect nwell $sx1 $sy1 $sx2 [expr {$tap_y + 0.15 + 0.31}]
+
+# LOADS
+# Resistors stand between the VDD rail above and the output lanes below. Dummies
+# have both ends on VDD.
+set out_y [expr {$tap_y + 1.0 + $lane_pitch}]
+set load_left [expr {-([llength $loads] - 1) * $load_pitch / 2.0}]
+set outs [channel $out_y {OUTP OUTN} [expr {$load_left - 1.0}] [expr {-$load_left + 1.0}]]
+set load_bottom [expr {$out_y + $reach}]
+set i 0
+foreach letter $loads {
+    set x [expr {$load_left + $i * $load_pitch}]
+    box values ${x}um ${load_bottom}um ${x}um ${load_bottom}um
+    magic::gencell sg13g2::rppd r_$i guard 0 bar 0 {*}$load_unit
+    lassign [box values] x1 y1 x2 y2
+    select cell r_$i
+    move w [expr {($x2 - $x1) / 2.0}]um
+    move s ${pad_inset}um
+    select clear
+    set top [expr {$y2 - 2 * $pad_inset}]
+    set rail_y [expr {$top + $reach}]
+    stub $x $top $rail_y
+    set net [dict get $load_nets $letter]
+    if {$net eq "VDD"} {
+        rect m2 [expr {$x - 0.15}] $load_bottom [expr {$x + 0.15}] $top
+    } else {
+        stub $x $load_bottom [dict get $outs $net]
+    }
+    incr i
+}
+lane VDD $rail_y [expr {$load_left - 1.0}] [expr {-$load_left + 1.0}]
+
+# TRUNKS AND LANES
+# A lane reaches the trunks of its net, and a trunk drops a via on every lane of its net.
+foreach {net x} $trunk_x {
+    set ys {}
+    set index 0
+    foreach item $lanes {
+        lassign $item lane_net y x1 x2
+        if {$lane_net eq $net} {
+            lset lanes $index [list $net $y [expr {min($x1, $x - 0.5)}] [expr {max($x2, $x + 0.5)}]]
+            via via3 $x $y
+            lappend ys $y
+        }
+        incr index
+    }
+    set half [expr {[dict get $trunk_width $net] / 2.0}]
+    rect m4 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
+        [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+}
+set half [expr {$lane_width / 2.0}]
+foreach item $lanes {
+    lassign $item net y x1 x2
+    rect m3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+# SUBSTRATE TIE
+select top cell
+lassign [box values] x1 y1 x2 y2
+set ring_x [expr {$x1 - 1.0}]
+set ring_y [expr {$y1 - 1.0}]
+box values ${ring_x}um ${ring_y}um [expr {$x2 + 1.0}]um [expr {$y2 + 1.0}]um
+sg13g2::subconn_guard_draw
+
+# PORTS
+# In the schematic's order.
+port_at IA [dict get $q1 lanes IA] right
+port_at IB [dict get $q2 lanes IB] right
+port_at LOP [dict get $lo LOP] left
+port_at LON [dict get $lo LON] left
+port_at OUTP [dict get $outs OUTP] left
+port_at OUTN [dict get $outs OUTN] right
+port_at VFOL [dict get $bias VFOL] left
+port_at VBP [dict get $bias VBP] left
+port_at VDD $rail_y right
+box values [expr {$ring_x + 1.0}]um [expr {$ring_y - 0.08}]um [expr {$ring_x + 1.3}]um [expr {$ring_y + 0.08}]um
+label VSS c m1
+port make
+
+# OUTPUT
+gds write mlm_multiplier
+quit -noprompt
