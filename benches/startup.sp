@@ -43,7 +43,9 @@ CHLN hifn 0 1p
 
 .save @n.xdut.xbias.xm1.nsg13_lv_nmos[ids] @n.xheld.xbias.xm1.nsg13_lv_nmos[ids]
 .save @n.xdut.xgm.xmnp.nsg13_lv_nmos[ids] @n.xheld.xgm.xmnp.nsg13_lv_nmos[ids]
-.save @n.xdut.xcore.xmsa.nsg13_lv_pmos[ids] @n.xheld.xcore.xmsa.nsg13_lv_pmos[ids]
+* The drawn multiplier's devices are renumbered after extraction, so its current sources
+* are read at their mirror diode XMBR, which shares their gate.
+.save @n.xdut.xbias.xmbr.nsg13_lv_pmos[ids] @n.xheld.xbias.xmbr.nsg13_lv_pmos[ids]
 .save @n.xdut.xbuf.xmsp.nsg13_lv_pmos[ids] @n.xheld.xbuf.xmsp.nsg13_lv_pmos[ids]
 
 .control
@@ -54,7 +56,7 @@ while runs lt 2
 * ERRORS
   let reference = abs(@n.xdut.xbias.xm1.nsg13_lv_nmos[ids] / @n.xheld.xbias.xm1.nsg13_lv_nmos[ids] - 1)
   let main_pair = abs(@n.xdut.xgm.xmnp.nsg13_lv_nmos[ids] / @n.xheld.xgm.xmnp.nsg13_lv_nmos[ids] - 1)
-  let sources = abs(@n.xdut.xcore.xmsa.nsg13_lv_pmos[ids] / @n.xheld.xcore.xmsa.nsg13_lv_pmos[ids] - 1)
+  let sources = abs(@n.xdut.xbias.xmbr.nsg13_lv_pmos[ids] / @n.xheld.xbias.xmbr.nsg13_lv_pmos[ids] - 1)
   let buffer = abs(@n.xdut.xbuf.xmsp.nsg13_lv_pmos[ids] / @n.xheld.xbuf.xmsp.nsg13_lv_pmos[ids] - 1)
   let late = vecmax((reference gt 0.05) * time)
   let late = (vecmax((main_pair gt 0.05) * time) gt late) ? vecmax((main_pair gt 0.05) * time) : late

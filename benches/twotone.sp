@@ -33,8 +33,9 @@ CLP ifp 0 1p
 RLN ifn 0 5k
 CLN ifn 0 1p
 
+* The quad current is not probed here: the drawn multiplier's switches are renumbered
+* after extraction. The budget reads it on the schematic.
 .save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.xgm.sp) v(xdut.xgm.sn) v(xdut.ia) v(xdut.ib)
-.save @n.xdut.xcore.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.xm2.nsg13_lv_nmos[ids]
 
 .control
 set wr_singlescale
@@ -49,12 +50,8 @@ let mpn_vsd = v(xdut.xgm.sn) - v(xdut.ia)
 meas tran mpp_vsd_min min mpp_vsd from=55n to=95n
 meas tran mpn_vsd_min min mpn_vsd from=55n to=95n
 let mp_vsd_min = (mpp_vsd_min lt mpn_vsd_min) ? mpp_vsd_min : mpn_vsd_min
-let quad_a = @n.xdut.xcore.xm1.nsg13_lv_nmos[ids] + @n.xdut.xcore.xm2.nsg13_lv_nmos[ids]
-meas tran quad_least min quad_a from=55n to=95n
-meas tran quad_mean avg quad_a from=55n to=95n
 let mp_vsd_min_mv = 1e3 * mp_vsd_min
-let quad_min_ratio = quad_least / quad_mean
-print mp_vsd_min_mv quad_min_ratio
+print mp_vsd_min_mv
 .endc
 
 .end
