@@ -13,7 +13,7 @@ The RF input is terminated on chip in 100 ohm and converted to current by the NM
 
 ## Results
 
-Every figure below is from the schematic netlists (no block is drawn yet), from `signoff run signoff/mixer.toml` as run by `.ci/run`. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs).
+Every figure below is from the schematic netlists, from `signoff run signoff/mixer.toml` as run by `.ci/run` before mlm_multiplier was drawn. Its rows are now judged with the multiplier extracted from its layout (capacitance only). The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -50,10 +50,11 @@ Other needs: ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, and Python 3 w
 |---|---|
 | `ip/` | one SPICE subcircuit per block, and the top `mlm_mixer` (wiring only) |
 | `benches/` | whole-mixer ngspice decks and their post script |
-| `benches/blocks/` | the bias and IF buffer blocks' own decks |
+| `benches/blocks/` | the bias, IF buffer and multiplier blocks' own decks |
 | `metrolinear/` | spectrum and intercept code, the noise-figure formula and the error budget |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review, the budget and the design notes |
+| `layout/` | Magic Tcl scripts that draw the blocks, and the KLayout scripts that finish their GDS and picture |
+| `signoff/` | the mixer's sign-off configuration with its locked limits, each drawn block's own analog configuration, and the pending list |
+| `doc/` | the design review, the budget, the design notes and the layout pictures (made by `make pictures`) |
 
 ## Ports of mlm_mixer
 
