@@ -3,25 +3,14 @@ BUDGET_CORNERS = tt slow_cold fast_hot
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
-MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: build layout picture main test signoff budget
+.PHONY: build layout pictures main test signoff budget
 
 build: layout
 	signoff validate signoff/mixer.toml
 	signoff validate signoff/transconductor.toml
-
-layout: build/layout/mlm_transconductor.gds
-
-# Magic leaves EXTBlock off its rppd, so it is added to a copy of its GDS.
-build/layout/mlm_transconductor.gds: layout/transconductor.tcl layout/extblock.py
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/transconductor.tcl < /dev/null
-	klayout -b -r layout/extblock.py -rd source=build/layout/mlm_transconductor.magic.gds -rd target=$@
-
-picture: doc/layout_transconductor.png
-
-doc/layout_transconductor.png: build/layout/mlm_transconductor.gds layout/picture.py
-	klayout -zz -r layout/picture.py -rd source=$< -rd target=$@
+	signoff validate signoff/multiplier.toml
 
 main:
 	signoff sim signoff/mixer.toml mixing twotone --corner tt
@@ -34,6 +23,25 @@ signoff:
 
 # One corner at a time, so a single ngspice runs.
 budget:
-	signoff sim signoff/mixer.toml budget --corner tt,slow_cold,fast_hot -j 1
+	signoff sim signoff/mixer.toml budget --corner tt,slow_cold,fast_hot -j 1 --schematic
 	python3 -m metrolinear.budget report $(foreach corner,$(BUDGET_CORNERS),$(BUDGET_RUN)/$(corner)/budget.json) > doc/budget.md.new
 	mv doc/budget.md.new doc/budget.md
+
+# LAYOUT
+# Magic leaves EXTBlock off its rppd, so extblock.py adds it to a copy of each GDS.
+layout: build/layout/mlm_transconductor.gds build/layout/mlm_multiplier.gds
+
+build/layout/mlm_transconductor.gds: layout/transconductor.tcl layout/extblock.py
+	mkdir -p build/layout
+	$(MAGIC) layout/transconductor.tcl < /dev/null
+	klayout -zz -r layout/extblock.py -rd input=build/layout/mlm_transconductor.magic.gds -rd output=$@
+
+build/layout/mlm_multiplier.gds: layout/multiplier.tcl layout/extblock.py
+	mkdir -p build/layout/multiplier
+	cd build/layout/multiplier && $(MAGIC) ../../../layout/multiplier.tcl < /dev/null
+	klayout -zz -r layout/extblock.py -rd input=build/layout/multiplier/mlm_multiplier.gds -rd output=$@
+
+pictures: doc/layout_transconductor.png doc/layout_multiplier.png
+
+doc/layout_%.png: build/layout/mlm_%.gds layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@

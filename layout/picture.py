@@ -1,13 +1,19 @@
+# Run as: klayout -zz -r layout/picture.py -rd gds=FILE -rd png=FILE
 import os
 import pya
 
-width = 1600
 view = pya.LayoutView()
-view.load_layout(source, 0)
-view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+view.load_layout(gds, True)
+view.load_layer_props(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
 view.max_hier()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-box = view.cellview(0).layout().top_cell().dbbox().enlarged(0.5, 0.5)
-view.zoom_box(box)
-view.save_image(target, width, round(width * box.height() / box.width()))
+view.zoom_fit()
+
+# Implants, markers and fill layers hide the devices at this size.
+shown = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (31, 0), (128, 0)}
+layer = view.begin_layers()
+while not layer.at_end():
+    props = layer.current()
+    props.visible = (props.source_layer, props.source_datatype) in shown
+    layer.next()
+
+view.save_image(png, 640, 540)

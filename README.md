@@ -13,7 +13,7 @@ The RF input is terminated on chip in 100 ohm and converted to current by the NM
 
 ## Results
 
-Every figure below is from the schematic netlists, from `signoff run signoff/mixer.toml` as run by `.ci/run` before mlm_transconductor was drawn. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs).
+Every figure below is from the schematic netlists, from `signoff run signoff/mixer.toml` as run by `.ci/run` before the transconductor and the multiplier were drawn. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -61,11 +61,11 @@ Other needs: ngspice 45, Magic and KLayout with the IHP SG13G2 kit under `PDK_RO
 |---|---|
 | `ip/` | one SPICE subcircuit per block, and the top `mlm_mixer` (wiring only) |
 | `benches/` | whole-mixer ngspice decks and their post script |
-| `benches/blocks/` | the bias, IF buffer and transconductor blocks' own decks |
-| `layout/` | the Magic Tcl script that draws mlm_transconductor, the EXTBlock fix-up of its GDS and the picture script |
+| `benches/blocks/` | the bias, IF buffer, transconductor and multiplier blocks' own decks |
+| `layout/` | Magic Tcl scripts that draw the transconductor and the multiplier, and the KLayout scripts that finish their GDS and draw their pictures |
 | `metrolinear/` | spectrum and intercept code, the noise-figure formula and the error budget |
-| `signoff/` | the whole mixer's configuration with its locked limits, mlm_transconductor's own analog configuration, and the pending list |
-| `doc/` | the design review, the budget, the design notes and the layout picture |
+| `signoff/` | the mixer's sign-off configuration with its locked limits, each drawn block's own analog configuration, and the pending list |
+| `doc/` | the design review, the budget, the design notes and the layout pictures (made by `make pictures`) |
 
 ## Ports of mlm_mixer
 
