@@ -33,38 +33,52 @@ XMNQ nq nq VSS VSS sg13_lv_nmos w=10u l=2u ng=4       ; I_Q diode, NMOS side
 * The quad reference is open loop and follows I_GM, so it has no zero state of its own.
 
 * RF COMMON MODE
-* MN at 1/24, fed mostly from I_GM so that its current rises with temperature
-* and its gm holds, which a flat current would lose at fast_hot. The I_Q share
-* keeps the quad current from collapsing at slow_cold, where I_GM is lowest.
-XMCQ VCM pq VDD VDD sg13_lv_pmos w=40u l=2u ng=8 ; I_Q, 28 uA
-XMCG VCM pgm VDD VDD sg13_lv_pmos w=116u l=2u ng=24 ; 2.9 I_GM, 98 uA
-XMNR VCM VCM VSS VSS sg13_lv_nmos w=2u l=0.2u ng=1 ; MN at 1/24
+* MN at 1/24. An I_Q share of about 60 % keeps MN's current within 1.6 times over the
+* corners, so its saturation voltage, and the node A level that it needs, spread little.
+XMCQ VCM pq VDD VDD sg13_lv_pmos w=90u l=2u ng=18 ; 2.25 I_Q, 63 uA
+XMCG VCM pgm VDD VDD sg13_lv_pmos w=50u l=2u ng=10 ; 1.25 I_GM, 42 uA
+XMNR VCM VCM VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ; one MN finger, since VT moves with finger width
 XCCM1 VCM VSS cap_cmim w=58u l=58u ; 20 pF in all, a low impedance for the rectified MP current at 25 MHz
 XCCM2 VCM VSS cap_cmim w=58u l=58u
 XCCM3 VCM VSS cap_cmim w=58u l=58u
 XCCM4 VCM VSS cap_cmim w=58u l=58u
 
-* CURRENT SOURCE GATE
-XMBC VBP ncas nbp VSS sg13_lv_nmos w=20u l=0.5u ng=8 ; cascode, as XM2C
-XMBS nbp ngm VSS VSS sg13_lv_nmos w=20u l=2u ng=8 ; I_GM
-XMBR VBP VBP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; current source at 1/24
-XCBP VBP VDD cap_cmim w=36u l=36u ; 2 pF, holds VBP against the A and B swing on the source drains
+* OUTPUT SOURCE GATE
+* The output sources take MN's current less the load current, so their mix of I_GM and
+* I_Q follows MN's feed with the flat-drop share of I_Q left to the loads.
+XMBC VBP ncas nbp VSS sg13_lv_nmos w=7.5u l=0.5u ng=3 ; cascode, as XM2C
+XMBS nbp ngm VSS VSS sg13_lv_nmos w=7.5u l=2u ng=3 ; 0.375 I_GM
+XMBQ VBP nq VSS VSS sg13_lv_nmos w=5u l=2u ng=2 ; 0.5 I_Q
+XMBR VBP VBP VDD VDD sg13_lv_pmos w=10u l=0.5u ng=1 ; one output source finger, so the sources carry 30 times
+XCBP VBP VDD cap_cmim w=36u l=36u ; 2 pF, holds VBP against the output swing on the source drains
 
 * WEAK INVERSION PMOS GATE
 * A copy of the R plus MP branch hangs from VCM, so MP carries a mirrored
 * current rather than one set exponentially by an absolute voltage.
 XRPG VCM SPG VSS rppd w=1u l=64u b=0 ; 8 R
-XMPG VPG VPG SPG VDD sg13_lv_pmos w=12u l=0.13u ng=6 ; MP at 1/8
+XRLG VDD SPG VSS rppd w=0.5u l=174u b=0 ; 8 times the branch lift resistor, so SPG is lifted as SP is
+XMPG VPG VPG SPG VDD sg13_lv_pmos w=12u l=0.13u ng=3 ; MP at 1/8, 4 um fingers
 XMPGC VPG ncas npg VSS sg13_lv_nmos w=0.75u l=0.5u ng=1
 XMPGS npg ngm VSS VSS sg13_lv_nmos w=0.75u l=2u ng=1 ; I_GM / 27, so MP carries about 8 uA at tt
 XCPG VPG VSS cap_cmim w=36u l=36u ; 2 pF, an RF ground for the MP gates
 
+* LIFT RETURN
+* The branch lift currents enter VCM through the termination. A copy of them, set by a
+* resistor from the supply into a diode near the SP level, is sunk from VCM, so the MN
+* replica keeps its own current over the supply range.
+XRLS VDD NLS VSS rppd w=1u l=20.5u b=0 ; 5.4 kohm, the two branches and the replica in one
+XMLD NLS NLS VSS VSS sg13_lv_nmos w=1.66u l=0.13u ng=1
+XMLK VCM NLS VSS VSS sg13_lv_nmos w=1.66u l=0.13u ng=1
+
 * LO AND FOLLOWER GATES
 * Both replicas stand on one resistor that copies the level of A and B at LO
-* crossover, so VLO and VFOL are that level plus a switch or follower VGS.
-XRA ALEVEL VSS VSS rppd w=1u l=16u b=0 ; 4.2 kohm, 0.26 V at 63 uA
-XMLR VLO VLO ALEVEL VSS sg13_lv_nmos w=2u l=0.2u ng=1 ; switch at 1/16
-XMLS VLO pq VDD VDD sg13_lv_pmos w=80u l=2u ng=16 ; 2 I_Q
+* crossover, so VLO and VFOL are that level plus a switch or follower VGS. The
+* level is held just above MN's saturation voltage, and its small I_GM share
+* follows MN's current over the corners.
+XRA ALEVEL VSS VSS rppd w=1u l=17u b=0 ; 4.5 kohm, 0.31 V at 69 uA
+XMLR VLO VLO ALEVEL VSS sg13_lv_nmos w=8u l=0.2u ng=2 ; switch at 1/16, 4 um fingers
+XMLSQ VLO pq VDD VDD sg13_lv_pmos w=65u l=2u ng=13 ; 1.6 I_Q
+XMLSG VLO pgm VDD VDD sg13_lv_pmos w=20u l=2u ng=4 ; 0.5 I_GM
 XMFR VFOL VFOL ALEVEL VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; follower at 1/4
 XMFS VFOL pq VDD VDD sg13_lv_pmos w=10u l=2u ng=2 ; I_Q / 4
 XCLO VLO VSS cap_cmim w=36u l=36u ; 2 pF, takes the LO return current of any pair imbalance

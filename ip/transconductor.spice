@@ -5,8 +5,9 @@ XRTP RFP VCM VSS rppd w=8u l=1.27u b=0 ; 50 ohm, matches the source half and hal
 XRTN RFN VCM VSS rppd w=8u l=1.27u b=0
 
 * MAIN PAIR
-XMNP IA RFP VSS VSS sg13_lv_nmos w=48u l=0.2u ng=24 ; 2.2 mA and 14 mS at tt, L above minimum for lower DIBL
-XMNN IB RFN VSS VSS sg13_lv_nmos w=48u l=0.2u ng=24
+* L = 0.13 um puts VCM near 0.6 V at a low saturation voltage, which node A needs over the LO cycle.
+XMNP IA RFP VSS VSS sg13_lv_nmos w=96u l=0.13u ng=24 ; 2.2 mA and 19 mS at tt, 4 um fingers like the VCM replica
+XMNN IB RFN VSS VSS sg13_lv_nmos w=96u l=0.13u ng=24
 
 * DERIVATIVE SUPERPOSITION BRANCHES
 * The drains cross over: MP on the RFP side sources into IB while MN on the
@@ -14,7 +15,14 @@ XMNN IB RFN VSS VSS sg13_lv_nmos w=48u l=0.2u ng=24
 * their third-order currents, of opposite sign, subtract.
 XRP RFP SP VSS rppd w=1u l=8u b=0 ; 2.1 kohm, degeneration that sets how much g2 feeds back into g3
 XRN RFN SN VSS rppd w=1u l=8u b=0
-XMPP IB VPG SP VDD sg13_lv_pmos w=96u l=0.13u ng=48 ; weak inversion at about 8 uA, wide so that I stays well below its specific current
-XMPN IA VPG SN VDD sg13_lv_pmos w=96u l=0.13u ng=48
+XMPP IB VPG SP VDD sg13_lv_pmos w=96u l=0.13u ng=24 ; weak inversion at about 8 uA, wide so that I stays well below its specific current
+XMPN IA VPG SN VDD sg13_lv_pmos w=96u l=0.13u ng=24
+
+* BRANCH LIFT
+* About 50 uA from the supply lifts SP and SN 0.1 V above VCM, so MP keeps 4 kT/q of
+* source-drain voltage when node A peaks at fast_hot. The current returns through the
+* termination, and mlm_bias sinks the same amount from VCM.
+XRLP VDD SP VSS rppd w=1u l=43.5u b=0 ; 11.4 kohm
+XRLN VDD SN VSS rppd w=1u l=43.5u b=0
 
 .ends mlm_transconductor
