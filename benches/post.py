@@ -7,13 +7,21 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from metrolinear import noise, spectrum  # noqa: E402
+from metrolinear import headroom, noise, spectrum  # noqa: E402
 
 
 def mixing_figures(record, start, length):
     return {
         "gain_db": spectrum.conversion_gain_db(record, start, length),
         "if_cm_drift_mv": spectrum.common_mode_drift_mv(record, start, length),
+    }
+
+
+def headroom_figures(record, start, length, celsius):
+    mp_least = headroom.least(record, ["mpp_vsd", "mpn_vsd"], start, length)
+    return {
+        "mn_margin_mv": 1e3 * headroom.least(record, ["mnp_margin", "mnn_margin"], start, length),
+        "mp_saturation_mv": 1e3 * (mp_least - 4 * headroom.thermal_voltage(celsius)),
     }
 
 
@@ -43,6 +51,16 @@ def noise_figures(record, start, length, folder):
     }
 
 
+def corner_temperature():
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        sys.exit("post.py: SIGNOFF_TEMP is not set")
+    try:
+        return float(text)
+    except ValueError:
+        sys.exit(f"post.py: SIGNOFF_TEMP = {text!r} is not a number")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Spectrum figures from a whole-mixer record in $SIGNOFF_DIR.")
     parser.add_argument("bench", choices=["mixing", "twotone", "noise"])
@@ -66,6 +84,8 @@ def main():
             figures = noise_figures(record, start, length, folder)
         else:
             figures = twotone_figures(record, start, length, args.pin_dbm)
+            margins = spectrum.read_wrdata(Path(folder) / "headroom.txt")
+            figures |= headroom_figures(margins, start, length, corner_temperature())
     except (spectrum.WaveformError, noise.NoiseError) as error:
         sys.exit(f"post.py: {error}")
 

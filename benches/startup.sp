@@ -42,9 +42,10 @@ CHLN hifn 0 1p
 .nodeset v(xheld.xbias.ngm)=0.36 v(xheld.xbias.ncas)=0.57 v(xheld.xbias.pgm)={vdd-0.55}
 
 .save @n.xdut.xbias.xm1.nsg13_lv_nmos[ids] @n.xheld.xbias.xm1.nsg13_lv_nmos[ids]
-.save @n.xdut.xgm.xmnp.nsg13_lv_nmos[ids] @n.xheld.xgm.xmnp.nsg13_lv_nmos[ids]
-* The drawn multiplier's devices are renumbered after extraction, so its current sources
-* are read at their mirror diode XMBR, which shares their gate.
+* The drawn blocks' devices are renumbered after extraction, so MN is read at its VCM
+* replica XMNR, which sets its gate, and the output sources at their mirror diode XMBR,
+* which shares their gate.
+.save @n.xdut.xbias.xmnr.nsg13_lv_nmos[ids] @n.xheld.xbias.xmnr.nsg13_lv_nmos[ids]
 .save @n.xdut.xbias.xmbr.nsg13_lv_pmos[ids] @n.xheld.xbias.xmbr.nsg13_lv_pmos[ids]
 .save @n.xdut.xbuf.xmsp.nsg13_lv_pmos[ids] @n.xheld.xbuf.xmsp.nsg13_lv_pmos[ids]
 
@@ -55,7 +56,7 @@ while runs lt 2
 
 * ERRORS
   let reference = abs(@n.xdut.xbias.xm1.nsg13_lv_nmos[ids] / @n.xheld.xbias.xm1.nsg13_lv_nmos[ids] - 1)
-  let main_pair = abs(@n.xdut.xgm.xmnp.nsg13_lv_nmos[ids] / @n.xheld.xgm.xmnp.nsg13_lv_nmos[ids] - 1)
+  let main_pair = abs(@n.xdut.xbias.xmnr.nsg13_lv_nmos[ids] / @n.xheld.xbias.xmnr.nsg13_lv_nmos[ids] - 1)
   let sources = abs(@n.xdut.xbias.xmbr.nsg13_lv_pmos[ids] / @n.xheld.xbias.xmbr.nsg13_lv_pmos[ids] - 1)
   let buffer = abs(@n.xdut.xbuf.xmsp.nsg13_lv_pmos[ids] / @n.xheld.xbuf.xmsp.nsg13_lv_pmos[ids] - 1)
   let late = vecmax((reference gt 0.05) * time)
@@ -64,7 +65,7 @@ while runs lt 2
   let late = (vecmax((buffer gt 0.05) * time) gt late) ? vecmax((buffer gt 0.05) * time) : late
 
 * A working copy that never reached its currents voids the run.
-  let working = (vecmin(abs(@n.xheld.xbias.xm1.nsg13_lv_nmos[ids])) gt 5e-6) * (vecmin(abs(@n.xheld.xgm.xmnp.nsg13_lv_nmos[ids])) gt 0.5e-3)
+  let working = (vecmin(abs(@n.xheld.xbias.xm1.nsg13_lv_nmos[ids])) gt 5e-6) * (vecmin(abs(@n.xheld.xbias.xmnr.nsg13_lv_nmos[ids])) gt 20e-6)
   let settle = working * 1e6 * late + (1 - working) * 1000
   if runs = 0
     set ramp_us = "$&settle"

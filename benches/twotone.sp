@@ -33,9 +33,18 @@ CLP ifp 0 1p
 RLN ifn 0 5k
 CLN ifn 0 1p
 
+* MN SATURATION PROBES
+* The drawn MN is renumbered after extraction, so its saturation voltage is read from a
+* one-finger copy on each RF pin. Its 4 fF of gate is about 1 % of the pin's capacitance.
+XMNSP mnsp_d rfp 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+XMNSN mnsn_d rfn 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+VMNSP mnsp_d 0 dc 0.35
+VMNSN mnsn_d 0 dc 0.35
+
 * The quad current is not probed here: the drawn multiplier's switches are renumbered
 * after extraction. The budget reads it on the schematic.
 .save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.xgm.sp) v(xdut.xgm.sn) v(xdut.ia) v(xdut.ib)
+.save @n.xmnsp.nsg13_lv_nmos[vdss] @n.xmnsn.nsg13_lv_nmos[vdss]
 
 .control
 set wr_singlescale
@@ -52,6 +61,11 @@ meas tran mpn_vsd_min min mpn_vsd from=55n to=95n
 let mp_vsd_min = (mpp_vsd_min lt mpn_vsd_min) ? mpp_vsd_min : mpn_vsd_min
 let mp_vsd_min_mv = 1e3 * mp_vsd_min
 print mp_vsd_min_mv
+
+* MN+ drains into IA and MN- into IB.
+let mnp_margin = v(xdut.ia) - @n.xmnsp.nsg13_lv_nmos[vdss]
+let mnn_margin = v(xdut.ib) - @n.xmnsn.nsg13_lv_nmos[vdss]
+wrdata headroom.txt mpp_vsd mpn_vsd mnp_margin mnn_margin
 .endc
 
 .end

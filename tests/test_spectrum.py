@@ -186,8 +186,11 @@ def test_garbled_file(tmp_path, text):
 
 # POST SCRIPT
 
-def run_post(folder, *arguments):
+def run_post(folder, *arguments, temperature="27"):
     environment = {**os.environ, "SIGNOFF_DIR": str(folder)}
+    environment.pop("SIGNOFF_TEMP", None)
+    if temperature is not None:
+        environment["SIGNOFF_TEMP"] = temperature
     return subprocess.run([sys.executable, "benches/post.py", *arguments], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
 
@@ -212,12 +215,49 @@ def test_post_twotone(tmp_path):
     output = cubic_output(time, 0.05, 2.0, -0.8)
     ifp, ifn = pair(0.6, output)
     write_wrdata(tmp_path / "twotone.txt", time, {"v(ifp)": ifp, "v(ifn)": ifn, "v(rfp)": ifp, "v(rfn)": ifn})
+    write_headroom(tmp_path / "headroom.txt", time)
     result = run_post(tmp_path, "twotone", "--pin-dbm", "-15")
     assert result.returncode == 0, result.stderr
     printed = figures(result.stdout)
-    assert list(printed) == ["iip3_dbm", "iip3_low_dbm", "iip3_high_dbm", "fund_db", "if_cm_drift_mv"]
+    assert list(printed) == ["iip3_dbm", "iip3_low_dbm", "iip3_high_dbm", "fund_db", "if_cm_drift_mv",
+                             "mn_margin_mv", "mp_saturation_mv"]
     assert printed["iip3_dbm"] == pytest.approx(-15 + 20 * math.log10(math.sqrt(4 / 3 * 2.5) / 0.05), abs=0.1)
     assert printed["fund_db"] == pytest.approx(20 * math.log10(0.1), abs=0.05)
+
+
+def write_headroom(path, time):
+    dip = 0.05 * np.exp(-((time - 70e-9) / 0.2e-9) ** 2)
+    write_wrdata(path, time, {
+        "mpp_vsd": 0.25 + 0.01 * np.sin(2 * np.pi * 4.6e9 * time),
+        "mpn_vsd": 0.2 - dip,
+        "mnp_margin": 0.04 - dip,
+        "mnn_margin": 0.06 + 0 * time,
+    })
+
+
+def test_post_twotone_headroom(tmp_path):
+    time = uneven_time()
+    ifp, ifn = pair(0.6, cubic_output(time, 0.05, 2.0, -0.8))
+    write_wrdata(tmp_path / "twotone.txt", time, {"v(ifp)": ifp, "v(ifn)": ifn, "v(rfp)": ifp, "v(rfn)": ifn})
+    write_headroom(tmp_path / "headroom.txt", time)
+    cold = figures(run_post(tmp_path, "twotone", "--pin-dbm", "-15", temperature="-40").stdout)
+    hot = figures(run_post(tmp_path, "twotone", "--pin-dbm", "-15", temperature="85").stdout)
+    assert cold["mn_margin_mv"] == pytest.approx(-10.0, abs=0.5)
+    assert cold["mp_saturation_mv"] == pytest.approx(150.0 - 4e3 * 8.617333e-5 * 233.15, abs=0.5)
+    assert hot["mp_saturation_mv"] == pytest.approx(150.0 - 4e3 * 8.617333e-5 * 358.15, abs=0.5)
+
+
+def test_post_twotone_needs_headroom_and_temperature(tmp_path):
+    time = uneven_time()
+    ifp, ifn = pair(0.6, cubic_output(time, 0.05, 2.0, -0.8))
+    write_wrdata(tmp_path / "twotone.txt", time, {"v(ifp)": ifp, "v(ifn)": ifn, "v(rfp)": ifp, "v(rfn)": ifn})
+    missing = run_post(tmp_path, "twotone", "--pin-dbm", "-15")
+    assert missing.returncode != 0 and "headroom.txt" in missing.stderr
+    write_headroom(tmp_path / "headroom.txt", time)
+    no_temperature = run_post(tmp_path, "twotone", "--pin-dbm", "-15", temperature=None)
+    assert no_temperature.returncode != 0 and "SIGNOFF_TEMP" in no_temperature.stderr
+    garbled = run_post(tmp_path, "twotone", "--pin-dbm", "-15", temperature="hot")
+    assert garbled.returncode != 0
 
 
 @pytest.mark.parametrize("arguments", [("mixing",), ("twotone", "--pin-dbm", "-15"), ("twotone",)])
