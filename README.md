@@ -2,12 +2,13 @@
 
 MetroLinear is a 1.2 V double-balanced down-conversion mixer for IHP SG13G2. It converts a 2.4 GHz RF input with a 2.3 GHz LO to a 100 MHz IF, and is meant for the receive path of a low-power radio, where its input intercept sets the blocker tolerance. The RF stage is linearized by derivative superposition: each strong-inversion NMOS transconductor has a weak-inversion PMOS with a series resistor beside it, and the two third-order terms, of opposite sign, subtract.
 
-The RF input is terminated on chip in 100 ohm and converted to current by the NMOS pair. The current is injected into two low-impedance nodes (A and B), where PMOS sources supply most of the DC, small followers hold the level, and an LO-driven quad commutates the signal into rppd loads. AC-coupled PMOS followers drive the IF pins. A beta-multiplier reference with start-up biases every block and sets the RF and LO common modes.
+The RF input is terminated on chip in 100 ohm and converted to current by the NMOS pair. The whole current flows through two low-impedance nodes (A and B), where small followers hold the level, into a wide LO-driven quad that commutates it into rppd loads. PMOS sources on the core outputs take the part of the DC that the loads cannot, so the outputs sit high enough for the switches to stay saturated at the LO peaks. The LO is terminated in 100 ohm across its pins, which halves its swing at the gates and keeps nodes A and B in the window that MN and the switches both need. AC-coupled PMOS followers drive the IF pins. A beta-multiplier reference with start-up biases every block and sets the RF and LO common modes.
 
 ```
  RFP/RFN --[100 ohm, tap to VCM]--> mlm_transconductor --IA/IB--> mlm_multiplier --OUTP/OUTN--> mlm_if_buffer --> IFP/IFN
-                                     MN pair, R + MP (crossed)      sources, followers, LO quad, R0   AC-coupled followers
- LOP/LON (on VLO) ---------------------------------------------------> quad gates
+                                     MN pair, R + MP (crossed)      followers, LO quad, R0,           AC-coupled followers
+                                                                    output sources, 1 pF filters
+ LOP/LON (on VLO) --[100 ohm across]---------------------------------> quad gates
  mlm_bias: VCM (pin), VLO (pin), VPG, VFOL, VBP, VBG, VBN
 ```
 
