@@ -1,14 +1,16 @@
 # SIZES (um)
-set mn_w 48.0          ;# XMNP, XMNN total width
-set mn_l 0.2
+set mn_w 96.0          ;# XMNP, XMNN total width
+set mn_l 0.13
 set mn_ng 24
 set mp_w 96.0          ;# XMPP, XMPN total width
 set mp_l 0.13
-set mp_ng 48
+set mp_ng 24
 set rt_w 8.0           ;# XRTP, XRTN, 50 ohm termination
 set rt_l 1.27
 set rb_w 1.0           ;# XRP, XRN, branch resistor R
 set rb_l 8.0
+set rl_w 1.0           ;# XRLP, XRLN, branch lift, drawn as two strips each
+set rl_l 43.5
 
 set out build/layout
 set gap 1.0            ;# diffusion gap between units of a row
@@ -44,10 +46,14 @@ proc bus {layer x1 x2 span} {
     rect $layer $x1 [lindex $span 0] $x2 [lindex $span 1]
 }
 
-proc pin {name layer x1 y1 x2 y2} {
+proc tag {name layer x1 y1 x2 y2} {
     box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
     paint $layer
     label $name c $layer
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    tag $name $layer $x1 $y1 $x2 $y2
     select area label
     port make
     select clear
@@ -72,9 +78,9 @@ proc generate {device args} {
     return $def
 }
 
-proc place {def x y} {
+proc place {def x y {turn {}}} {
     box values 0 0 0 0
-    getcell $def child 0 0 parent [grid $x]um [grid $y]um
+    getcell $def {*}$turn child 0 0 parent [grid $x]um [grid $y]um
 }
 
 # Edges of the bottom via band, the top via band and the gate bar of a unit placed at y
@@ -128,6 +134,7 @@ set mp_unit [generate sg13_lv_pmos w $mp_fw l $mp_l nf $mp_nf {*}$mos {*}$mp_via
 set mp_dummy [generate sg13_lv_pmos w $mp_fw l $mp_l nf 2 {*}$mos {*}$mp_vias]
 set rt [generate rppd w $rt_w l $rt_l bar 0 guard 0]
 set rb [generate rppd w $rb_w l $rb_l bar 0 guard 0]
+set rl [generate rppd w $rl_w l [expr {$rl_l / 2}] bar 0 guard 0]
 
 set mn_half [expr {$mn_nf * $mn_pitch / 2 + 0.15}]
 set mn_dummy_half [expr {$mn_pitch + 0.15}]
@@ -150,7 +157,8 @@ set mn_span [expr {[::tcl::mathop::+ {*}$mn_widths] + 5 * $gap}]
 set mn_x [row [expr {$axis - $mn_span / 2}] $mn_widths]
 set right [expr {[lindex $mp_x end] + $mp_dummy_half + 3.0}]
 
-# Heights from the bottom: VSS rail, MN row, C1 buses, MP row, n-well tie, C2 buses.
+# Heights from the bottom: VSS rail, MN row, C1 buses, MP row, n-well tie, C2 buses, and
+# the four strips of the branch lift at a 2 um pitch.
 # IA and IB lie on either side of the gate buses, so each runs beside the gate of its own
 # side only and the crossed gate-drain couplings stay equal and small.
 set mn_y [expr {1.8 + $mn_fw / 2 + 0.095}]
@@ -166,7 +174,8 @@ lassign [bands $mp_y $mp_fw] mp_d0 mp_d1 mp_s0 mp_s1 mp_g0 mp_g1
 set tie [list [expr {$mp_g1 + 0.4}] [expr {$mp_g1 + 1.0}]]
 set bus_sp [list [expr {[lindex $tie 1] + 0.5}] [expr {[lindex $tie 1] + 1.0}]]
 set bus_sn [list [expr {[lindex $tie 1] + 1.4}] [expr {[lindex $tie 1] + 1.9}]]
-set top [expr {[lindex $bus_sn 1] + 0.6}]
+set lift_y [lmap k {0 1 2 3} {expr {[lindex $bus_sn 1] + 1.4 + 2.0 * $k}}]
+set top [expr {[lindex $lift_y end] + 1.0}]
 
 # MN ROW
 # XMNP (P) and XMNN (N) as ABBA, with a shorted dummy at each end.
@@ -258,6 +267,31 @@ riser $rn_x [expr {$rb_y - $rb_pad}] [mid {*}$bus_rfn] 0.15
 riser $rp_x [expr {$rb_y + $rb_pad}] [mid {*}$bus_sp] 0.15
 riser $rn_x [expr {$rb_y + $rb_pad}] [mid {*}$bus_sn] 0.15
 
+# BRANCH LIFT
+# Strips lie across the top as P N N P, away from the RF buses, and each pair is joined at
+# its right end: N on M1 between its neighbours, P on M3 over them. At the left end VDD
+# comes down on M3 to the n-well tie, and SP and SN drop onto their buses.
+set rl_head [expr {$rl_l / 4 + 0.24}]
+set lift_left [expr {$mp_left + 3.6}]
+set lift_right [expr {$lift_left + 2 * $rl_head}]
+foreach y $lift_y { place $rl [mid $lift_left $lift_right] $y 90 }
+lassign $lift_y lp0 ln0 ln1 lp1
+
+rect m1 [expr {$lift_right - 0.145}] $ln0 [expr {$lift_right + 0.145}] $ln1
+rect m3 [expr {$lift_right - 0.15}] [expr {$lp0 - 0.25}] [expr {$lift_right + 0.15}] [expr {$lp1 + 0.25}]
+via via2 $lift_right $lp0 0.15
+via via2 $lift_right $lp1 0.15
+
+rect m1 [expr {$lift_left - 0.145}] $ln1 [expr {$lift_left + 0.145}] $lp1
+rect m2 [expr {$lift_left - 1.75}] [expr {$ln1 - 0.15}] $lift_left [expr {$ln1 + 0.15}]
+rect m3 [expr {$lift_left - 1.75}] [expr {[mid {*}$tie] - 0.25}] [expr {$lift_left - 1.45}] [expr {$ln1 + 0.25}]
+via via2 [expr {$lift_left - 1.6}] $ln1 0.15
+via via2 [expr {$lift_left - 1.6}] [mid {*}$tie] 0.15
+
+riser $lift_left $lp0 [mid {*}$bus_sp] 0.15
+rect m2 [expr {$lift_left - 0.95}] [expr {$ln0 - 0.15}] $lift_left [expr {$ln0 + 0.15}]
+riser [expr {$lift_left - 0.8}] $ln0 [mid {*}$bus_sn] 0.15
+
 # BUSES
 set gate_end [expr {[lindex $mn_x end-1] + 0.6}]
 set mp_end [expr {[lindex $mp_x end-1] + 0.55 * $mp_half + 0.6}]
@@ -287,6 +321,10 @@ pin VCM m3 [expr {$vcm_x - 0.3}] [expr {$rtp_y - 0.3}] [expr {$vcm_x + 0.3}] [ex
 pin VPG m3 [expr {$axis - 0.25}] [expr {$top - 0.5}] [expr {$axis + 0.25}] $top
 pin VDD m2 [expr {$mp_right - 0.6}] [lindex $tie 0] $mp_right [lindex $tie 1]
 pin VSS m2 [expr {$right - 0.6}] 0.4 $right 1.0
+
+# SP and SN are probed on the extracted block, so they keep their names.
+tag SP m4 [expr {$mp_end - 0.6}] [lindex $bus_sp 0] $mp_end [lindex $bus_sp 1]
+tag SN m4 [expr {$mp_end - 0.6}] [lindex $bus_sn 0] $mp_end [lindex $bus_sn 1]
 
 # OUTPUT
 file mkdir $out
