@@ -5,26 +5,34 @@ VDD vdd 0 {vdd}
 
 * BIAS
 * Kit-device stand-ins for mlm_bias, fed from the supply through rppd resistors.
-* VCM is MN at 1/24, so MN carries about 2.2 mA at tt.
-XRCM vdd vcm 0 rppd w=1u l=16u b=0 ; about 0.1 mA into the replica at tt
-XMNR vcm vcm 0 0 sg13_lv_nmos w=2u l=0.2u ng=1 ; one MN finger
+* VCM is MN at 1/24, so MN carries about 2 mA at tt. Its resistor feed spreads MN's current
+* more than the bias block does (1.2 to 3.0 mA over the corners, against 1.6 to 2.6 mA in the
+* mixer), so the slow_cold figure here is low.
+XRCM vdd vcm 0 rppd w=1u l=21.5u b=0 ; about 0.1 mA into the replica at tt
+XMNR vcm vcm 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 ; one MN finger
 XCCM vcm 0 cap_cmim w=58u l=58u ; 5 pF, a low impedance for the MP current, as in the bias block
 
-* VPG hangs a copy of R plus MP from VCM at 1/8, as in the bias block.
+* The lift currents return through the termination, so a copy of them is sunk from VCM.
+XRLS vdd nls 0 rppd w=1u l=20.5u b=0 ; as in the bias block
+XMLD nls nls 0 0 sg13_lv_nmos w=1.66u l=0.13u ng=1
+XMLK vcm nls 0 0 sg13_lv_nmos w=1.66u l=0.13u ng=1
+
+* VPG hangs a lifted copy of R plus MP from VCM at 1/8, as in the bias block.
 XRPG vcm spg 0 rppd w=1u l=64u b=0 ; 8 R
-XMPG vpg vpg spg vdd sg13_lv_pmos w=12u l=0.13u ng=6 ; MP at 1/8
-XMPGS vpg vcm 0 0 sg13_lv_nmos w=0.15u l=3u ng=1 ; 1.4 uA at tt, so MP carries about 11 uA
+XRLG vdd spg 0 rppd w=0.5u l=174u b=0 ; 8 times the lift resistor
+XMPG vpg vpg spg vdd sg13_lv_pmos w=12u l=0.13u ng=3 ; MP at 1/8
+XMPGS vpg vcm 0 0 sg13_lv_nmos w=0.15u l=3u ng=1 ; about 1.2 uA, so MP carries about 9 uA at tt
 XCPG vpg 0 cap_cmim w=36u l=36u ; 2 pF, an RF ground for the MP gates
 
-* VBP sets the PMOS sources of the next stage at 1/24.
-XMBR vbp vbp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; XLPA at 1/24
-XRBP vbp 0 0 rppd w=1u l=76u b=0 ; 26 uA at tt, so each source carries 0.68 mA
+* VBP sets the output sources at 1/30.
+XMBR vbp vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 ; one output source finger
+XRBP vbp 0 0 rppd w=1u l=90u b=0 ; 27 uA at tt, so each source carries 0.8 mA
 XCBP vbp vdd cap_cmim w=36u l=36u ; 2 pF
 
-* VLO is a quad switch at 1/32 standing on the node A level.
-XRLO vdd vlo 0 rppd w=1u l=20u b=0 ; 44 uA at tt
-XMLR vlo vlo alevel 0 sg13_lv_nmos w=2u l=0.2u ng=1 ; XLSA at 1/32
-XRAL alevel 0 0 rppd w=1u l=33u b=0 ; 0.38 V, puts node A near 0.35 V at tt
+* VLO is a quad switch at 1/16 standing on the node A level.
+XRLO vdd vlo 0 rppd w=1u l=25u b=0 ; 62 uA at tt
+XMLR vlo vlo alevel 0 sg13_lv_nmos w=8u l=0.2u ng=2 ; switch at 1/16
+XRAL alevel 0 0 rppd w=1u l=19u b=0 ; 0.31 V, puts VLO near 0.79 V and node A near 0.32 V at tt
 XCLO vlo 0 cap_cmim w=36u l=36u ; 2 pF
 
 * RF SOURCE
@@ -38,18 +46,22 @@ RRFN rfn_src rfn 50
 XDUT rfp rfn ia ib vcm vpg vdd 0 mlm_transconductor
 
 * NEXT STAGE
-* Each side stands in for the multiplier at LO balance: a PMOS source as XMSA, and the two
-* quad switches of that side as one common-gate NMOS into a load that drops as R0 does.
+* Each side stands in for the multiplier at LO balance: its two quad switches as common-gate
+* NMOS into one output, which carries a load resistor and an output source as OUTP does.
 * The 0 V sources only sense the drain currents.
 VSA ia na 0
-XLPA na vbp vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 ; as XMSA
-XLSA oa vlo na 0 sg13_lv_nmos w=64u l=0.2u ng=32 ; XM1 and XM2 side by side
-XLRA vdd oa 0 rppd w=2u l=1.88u b=0 ; as R0, which carries half of each side
+XLSA1 oa vlo na 0 sg13_lv_nmos w=128u l=0.2u ng=32 ; as XM1
+XLSA2 oa vlo na 0 sg13_lv_nmos w=128u l=0.2u ng=32 ; as XM2
+XLRA vdd oa 0 rppd w=2u l=1.67u b=0 ; as R0
+XLPA oa vbp vdd vdd sg13_lv_pmos w=300u l=0.5u ng=30 ; as XMOP
+XLCA oa 0 cap_cmim w=25.8u l=25.8u ; as XCOP
 
 VSB ib nb 0
-XLPB nb vbp vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6
-XLSB ob vlo nb 0 sg13_lv_nmos w=64u l=0.2u ng=32
-XLRB vdd ob 0 rppd w=2u l=1.88u b=0
+XLSB1 ob vlo nb 0 sg13_lv_nmos w=128u l=0.2u ng=32
+XLSB2 ob vlo nb 0 sg13_lv_nmos w=128u l=0.2u ng=32
+XLRB vdd ob 0 rppd w=2u l=1.67u b=0
+XLPB ob vbp vdd vdd sg13_lv_pmos w=300u l=0.5u ng=30
+XLCB ob 0 cap_cmim w=25.8u l=25.8u
 
 .control
 set num_threads=1
@@ -58,12 +70,14 @@ set num_threads=1
 op
 let vcm_v = v(vcm)
 let vpg_v = v(vpg)
+let vlo_v = v(vlo)
 let node_a_v = v(ia)
 let node_b_v = v(ib)
 let drain_a_ma = -1e3 * i(VSA)
 let drain_b_ma = -1e3 * i(VSB)
 let out_a_v = v(oa)
-print vcm_v vpg_v node_a_v node_b_v drain_a_ma drain_b_ma out_a_v
+let sp_v = v(xdut.sp)
+print vcm_v vpg_v vlo_v node_a_v node_b_v drain_a_ma drain_b_ma out_a_v sp_v
 
 * TRANSCONDUCTANCE
 ac lin 1 2.4e9 2.4e9
