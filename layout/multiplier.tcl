@@ -1,10 +1,12 @@
 # SIZES
 # A device is drawn as equal units, one unit per pattern letter. Units keep the
 # generator's own contacts, and the rows are joined on Metal3 lanes and Metal4 trunks.
-set quad_unit     {w 2 l 0.2 nf 4}   ;# XM1..XM4, 32u/0.2u ng=16, four units each
-set source_unit   {w 4 l 0.13 nf 3}  ;# XMSA, XMSB, 24u/0.13u ng=6, two units each
-set follower_unit {w 2 l 0.13 nf 1}  ;# XMFA, XMFB, 4u/0.13u ng=2, two units each
-set load_unit     {w 1 l 1.88}       ;# XR0P, XR0N, 2u/1.88u, two 1u strips in parallel each
+set quad_unit     {w 4 l 0.2 nf 8}     ;# XM1..XM4, 128u/0.2u ng=32, four units each
+set source_unit   {w 10 l 0.5 nf 15}   ;# XMOP, XMON, 300u/0.5u ng=30, two units each
+set follower_unit {w 2 l 0.13 nf 1}    ;# XMFA, XMFB, 4u/0.13u ng=2, two units each
+set load_unit     {w 1 l 1.67}         ;# XR0P, XR0N, 2u/1.67u, two 1u strips in parallel each
+set termination   {w 4 l 1.25}         ;# XRLO, 100 ohm
+set filter_unit   {w 25.8 l 25.8}      ;# XCOP, XCON, 1 pF
 
 # PATTERNS
 # Unit nets are {even strips, odd strips, gate}. The odd strips are the inner ones, so
@@ -12,8 +14,8 @@ set load_unit     {w 1 l 1.88}       ;# XR0P, XR0N, 2u/1.88u, two 1u strips in p
 set quad_top      {1 2 2 1 2 1 1 2}
 set quad_bottom   {4 3 3 4 3 4 4 3}
 set quad_nets     {1 {OUTP IA LOP} 2 {OUTN IA LON} 3 {OUTP IB LON} 4 {OUTN IB LOP}}
-set sources       {A B B A}
-set source_nets   {A {VDD IA VBP} B {VDD IB VBP}}
+set sources       {P N N P}
+set source_nets   {P {VDD OUTP VBP} N {VDD OUTN VBP}}
 set followers     {A B B A}
 set follower_nets {A {VDD IA VFOL} B {VDD IB VFOL}}
 set loads         {D P N N P D}
@@ -27,6 +29,7 @@ set lane_pitch 0.7
 set reach 0.65       ;# gate or resistor pad to its nearest channel lane
 set pad_inset 0.15   ;# pad centre inside the device box
 set load_pitch 2.0
+set plate_gap 1.0    ;# output landings to the capacitor plates
 set trunk_width {IA 0.3 IB 0.3 VDD 0.8 OUTP 0.6 OUTN 0.6}
 # IA and IB stay near the middle, where every row that they join reaches.
 set trunk_x {IA -1.0 IB 1.0 VDD 0}
@@ -49,8 +52,8 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # The kit's via procedures read the box in internal units.
-proc via {kind x y} {
-    place [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+proc via {kind x y {half 0.1} {height 0.1}} {
+    place [expr {$x - $half}] [expr {$y - $height}] [expr {$x + $half}] [expr {$y + $height}]
     units internal
     sg13g2::${kind}_draw
     units microns
@@ -62,9 +65,20 @@ proc lane {net y x1 x2} {
     lappend lanes [list $net $y $x1 $x2]
 }
 
-proc stub {x y1 y2} {
-    rect m2 [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
-    via via2 $x $y2
+proc stub {x y1 y2 {half 0.1}} {
+    rect m2 [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+    via via2 $x $y2 $half
+}
+
+# A generated cell placed with its centre at x, y
+proc centred {device name x y args} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::$device $name {*}$args
+    lassign [box values] x1 y1 x2 y2
+    select cell $name
+    move w [expr {($x2 - $x1) / 2.0}]um
+    move s [expr {($y2 - $y1) / 2.0}]um
+    select clear
 }
 
 proc channel {y nets x1 x2} {
@@ -81,10 +95,10 @@ proc channel {y nets x1 x2} {
 }
 
 # Via coverage of a strip, so that its Metal2 reaches its own lane and stays short of
-# the others. The generator's via column is w - 0.36 long while l < 0.42, and a via of
-# 0.63 or more gives the strip its minimum Metal2 area (M2.d).
-proc coverage {w offset} {
-    set column [expr {$w - 0.36}]
+# the others. The generator's via column is w - 0.36 long while l < 0.42 (w - 0.15
+# above), and a via of 0.63 or more gives the strip its minimum Metal2 area (M2.d).
+proc coverage {w l offset} {
+    set column [expr {$w - ($l < 0.42 ? 0.36 : 0.15)}]
     set length [expr {abs($offset) < 0.01 ? 0.63 : max(0.63, $column / 2.0 - abs($offset) + 0.1)}]
     set share [expr {int(ceil(100 * $length / $column))}]
     if {abs($offset) < 0.01} {
@@ -100,8 +114,9 @@ proc coverage {w offset} {
 proc mos_row {name device size pattern nets lane_order y} {
     global unit_gap lane_pitch pad_inset
     set w [dict get $size w]
+    set l [dict get $size l]
     set nf [dict get $size nf]
-    set pitch [expr {[dict get $size l] + 0.38}]
+    set pitch [expr {$l + 0.38}]
     set lane_top [expr {([llength $lane_order] - 1) * $lane_pitch / 2.0}]
     set options {}
     dict for {letter unit_nets} $nets {
@@ -109,7 +124,7 @@ proc mos_row {name device size pattern nets lane_order y} {
         set even_offset [expr {$lane_top - [lsearch $lane_order $even] * $lane_pitch}]
         set odd_offset [expr {$lane_top - [lsearch $lane_order $odd] * $lane_pitch}]
         dict set options $letter [list guard 0 conn_gates [expr {$nf > 1}] {*}$size \
-            viadrn [coverage $w $even_offset] viasrc [coverage $w $odd_offset]]
+            viadrn [coverage $w $l $even_offset] viasrc [coverage $w $l $odd_offset]]
     }
 
     set count [llength $pattern]
@@ -185,15 +200,27 @@ box values 0 0 0 0
 # from the other, so LOP and LON carry the same metal.
 set q2 [mos_row q2 sg13_lv_nmos $quad_unit $quad_bottom $quad_nets {OUTN IB OUTP} 0]
 lassign [dict get $q2 box] quad_left - quad_right
-set port_left [expr {$quad_left - 2.0}]
 dict set trunk_x OUTP [expr {$quad_left - 0.8}]
 dict set trunk_x OUTN [expr {$quad_right + 0.8}]
 set lo_y [expr {[dict get $q2 top] + $reach + $lane_pitch}]
+set rlo_half [expr {[dict get $termination w] / 2.0 + 0.2}]
+set rlo_x [expr {$quad_left - 1.5 - $rlo_half}]
+set port_left [expr {$rlo_x - $rlo_half - 1.0}]
 set lo [channel $lo_y {LOP LON} $port_left $quad_right]
 set y [expr {$lo_y + $reach - $pad_inset}]
 set q1 [mos_row q1 sg13_lv_nmos $quad_unit $quad_top $quad_nets {OUTP IA OUTN} $y]
 gate_stubs $q2 top $lo
 gate_stubs $q1 bottom $lo
+
+# LO TERMINATION
+# XRLO straddles the LO channel beyond the OUTP trunk, so each end meets its own lane
+# through the same length of Metal2.
+set rlo_y [expr {$lo_y - $lane_pitch / 2.0}]
+set rlo_pad [expr {[dict get $termination l] / 2.0 + 0.24}]
+centred rppd r_lo $rlo_x $rlo_y guard 0 bar 0 {*}$termination
+set half [expr {[dict get $termination w] / 2.0 - 0.2}]
+stub $rlo_x [expr {$rlo_y + $rlo_pad}] [dict get $lo LOP] $half
+stub $rlo_x [expr {$rlo_y - $rlo_pad}] [dict get $lo LON] $half
 
 # FOLLOWERS AND SOURCES
 # Their gates face one channel, with VBP on the lane next to the sources.
@@ -201,7 +228,7 @@ set y [expr {[lindex [dict get $q1 box] 3] + $row_gap}]
 set fol [mos_row fol sg13_lv_nmos $follower_unit $followers $follower_nets {IA VDD IB} $y]
 set bias_y [expr {[dict get $fol top] + $reach + $lane_pitch}]
 set y [expr {$bias_y + $reach - $pad_inset}]
-set src [mos_row src sg13_lv_pmos $source_unit $sources $source_nets {VDD IA IB} $y]
+set src [mos_row src sg13_lv_pmos $source_unit $sources $source_nets {OUTP VDD OUTN} $y]
 set bias [channel $bias_y {VBP VFOL} $port_left [lindex [dict get $src box] 2]]
 gate_stubs $fol top $bias
 gate_stubs $src bottom $bias
@@ -251,10 +278,32 @@ foreach letter $loads {
 }
 lane VDD $rail_y [expr {$load_left - 1.0}] [expr {-$load_left + 1.0}]
 
+# OUTPUT FILTER
+# The bottom plates are joined on the axis into one VSS plate, with the top plates
+# kept the TopMetal1 space apart. Each top plate comes down to its output trunk through
+# a TopMetal1 tab and a landing below the plates.
+set land_y [expr {$rail_y + 1.5}]
+set plate_half [expr {[dict get $filter_unit w] / 2.0 + 0.6}]
+set plate_y [expr {$land_y + 0.5 + $plate_gap + $plate_half}]
+rect m5 -0.5 [expr {$plate_y - $plate_half}] 0.5 [expr {$plate_y + $plate_half}]
+set trunk_ends {}
+foreach {net side} {OUTP -1 OUTN 1} {
+    centred cap_cmim c_$net [expr {$side * ($plate_half + 0.1)}] $plate_y {*}$filter_unit
+    set x [dict get $trunk_x $net]
+    rect m5 [expr {$x - 0.5}] [expr {$land_y - 0.5}] [expr {$x + 0.5}] [expr {$land_y + 0.5}]
+    via via4 $x $land_y
+    via via5 $x $land_y 0.31 0.31
+    rect m6 [expr {$x - 0.82}] [expr {$land_y - 0.82}] [expr {$x + 0.82}] [expr {$plate_y - $plate_half + 1.5}]
+    dict set trunk_ends $net $land_y
+}
+
 # TRUNKS AND LANES
 # A lane reaches the trunks of its net, and a trunk drops a via on every lane of its net.
 foreach {net x} $trunk_x {
     set ys {}
+    if {[dict exists $trunk_ends $net]} {
+        lappend ys [dict get $trunk_ends $net]
+    }
     set index 0
     foreach item $lanes {
         lassign $item lane_net y x1 x2
@@ -280,8 +329,20 @@ select top cell
 lassign [box values] x1 y1 x2 y2
 set ring_x [expr {$x1 - 1.0}]
 set ring_y [expr {$y1 - 1.0}]
-box values ${ring_x}um ${ring_y}um [expr {$x2 + 1.0}]um [expr {$y2 + 1.0}]um
+set ring_top [expr {$y2 + 1.0}]
+box values ${ring_x}um ${ring_y}um [expr {$x2 + 1.0}]um ${ring_top}um
 sg13g2::subconn_guard_draw
+
+# The VSS plate is stacked down to the top of the ring every few microns.
+for {set x [expr {-$plate_half * 2 + 2.0}]} {$x < $plate_half * 2 - 1.0} {set x [expr {$x + 4.0}]} {
+    rect m5 [expr {$x - 0.5}] [expr {$plate_y + $plate_half - 0.5}] [expr {$x + 0.5}] [expr {$ring_top + 0.3}]
+    foreach layer {m1 m2 m3 m4} {
+        rect $layer [expr {$x - 0.3}] [expr {$ring_top - 0.3}] [expr {$x + 0.3}] [expr {$ring_top + 0.3}]
+    }
+    foreach kind {via1 via2 via3 via4} {
+        via $kind $x $ring_top
+    }
+}
 
 # PORTS
 # In the schematic's order.

@@ -9,7 +9,7 @@ view.max_hier()
 view.zoom_fit()
 
 # Implants, markers and fill layers hide the devices at this size.
-shown = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (31, 0), (128, 0)}
+shown = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (31, 0), (128, 0), (36, 0)}
 layer = view.begin_layers()
 while not layer.at_end():
     props = layer.current()
