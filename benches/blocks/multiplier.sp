@@ -5,11 +5,18 @@ MetroLinear multiplier core testbench, conversion gain from the driving gates
 * SUPPLY
 VDD vdd 0 {vdd}
 
+* REFERENCE
+* A diode like the bias block's XMBR sets the output sources, and its gate also feeds the
+* replica currents below, so every stand-in follows one resistor over the corners.
+XMBR vbp vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 ; one output source finger
+XRBP vbp 0 0 rppd w=1u l=94u b=0 ; about 27 uA at tt, so the sources carry about 0.8 mA
+XCBP vbp vdd cap_cmim w=36u l=36u
+
 * RF DRIVE
 * A copy of the transconductor pair and its termination sinks the node currents. The gates
-* sit on a diode replica of MN at 1/24, fed through a resistor, and each is driven from 50 ohm.
-XRG vdd vg 0 rppd w=1u l=22u b=0 ; about 90 uA at tt, so MN carries about 2.2 mA
-XMG vg vg 0 0 sg13_lv_nmos w=2u l=0.2u ng=1
+* sit on a diode replica of MN at 1/24, and each is driven from 50 ohm.
+XMCS vg vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=4 ; about 99 uA at tt, so MN carries about 2.1 mA
+XMG vg vg 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 XCG vg 0 cap_cmim w=58u l=58u ; 5 pF, a low impedance for the termination return
 VRFP rfp_src vg sin(0 {vrf} 2.4G)
 VRFN rfn_src vg sin(0 {-vrf} 2.4G)
@@ -17,27 +24,23 @@ RRFP rfp_src gp 50
 RRFN rfn_src gn 50
 XRTP gp vg 0 rppd w=8u l=1.27u b=0
 XRTN gn vg 0 rppd w=8u l=1.27u b=0
-XMNP ia gp 0 0 sg13_lv_nmos w=48u l=0.2u ng=24
-XMNN ib gn 0 0 sg13_lv_nmos w=48u l=0.2u ng=24
-
-* CURRENT SOURCE GATE
-XMBR vbp vbp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; XMSA at 1/24
-XRBP vbp 0 0 rppd w=1u l=53u b=0 ; about 35 uA at tt
-XCBP vbp vdd cap_cmim w=36u l=36u
+XMNP ia gp 0 0 sg13_lv_nmos w=96u l=0.13u ng=24
+XMNN ib gn 0 0 sg13_lv_nmos w=96u l=0.13u ng=24
 
 * LO AND FOLLOWER GATES
 * Switch and follower replicas stand on one resistor that copies the level of A and B,
 * as in the bias block.
-XRA alevel 0 0 rppd w=1u l=16u b=0
-XRLO vdd vlo 0 rppd w=1u l=22u b=0 ; about 55 uA at tt
-XMLR vlo vlo alevel 0 sg13_lv_nmos w=2u l=0.2u ng=1 ; switch at 1/16
-XRFL vdd vfol 0 rppd w=0.5u l=96u b=0 ; about 7.5 uA at tt
+XRA alevel 0 0 rppd w=1u l=17u b=0
+XMLS vlo vbp vdd vdd sg13_lv_pmos w=23u l=0.5u ng=3 ; about 62 uA at tt
+XMLR vlo vlo alevel 0 sg13_lv_nmos w=8u l=0.2u ng=2 ; switch at 1/16
+XMFS vfol vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 ; about 7 uA at tt
 XMFR vfol vfol alevel 0 sg13_lv_nmos w=1u l=0.13u ng=1 ; follower at 1/4
 XCLO vlo 0 cap_cmim w=36u l=36u
 XCFL vfol 0 cap_cmim w=26u l=26u
 
 * LO
-* 0 dBm differential from 100 ohm, riding on the replica level.
+* 0 dBm differential from 100 ohm, riding on the replica level. The block's own
+* termination halves it at the gates.
 VLOP lop_src vlo sin(0 0.4472 2.3G)
 VLON lon_src vlo sin(0 -0.4472 2.3G)
 RLOP lop_src lop 50
@@ -52,6 +55,7 @@ XCIN outn ifn cap_cmim w=36u l=36u
 XRIN ifn 0 0 rppd w=1u l=16u b=0
 
 .save v(outp) v(outn) v(gp) v(gn) v(ia) v(ib) v(vdd) v(vlo) v(vfol) v(vbp) v(vg)
+.save @n.xmnp.nsg13_lv_nmos[ids] @n.xmbr.nsg13_lv_pmos[ids]
 
 .control
 set num_threads=1
@@ -61,7 +65,7 @@ set missing = 0
 * The window is 40 ns from 50 ns: four IF periods, whole LO and RF periods, and more
 * than five time constants of the load's coupling.
 tran 5p 90n 50n 5p
-linearize v(outp) v(outn) v(gp) v(gn) v(ia) v(ib) v(vdd) v(vlo) v(vfol) v(vbp) v(vg)
+linearize v(outp) v(outn) v(gp) v(gn) v(ia) v(ib) v(vdd) v(vlo) v(vfol) v(vbp) v(vg) @n.xmnp.nsg13_lv_nmos[ids] @n.xmbr.nsg13_lv_pmos[ids]
 let npts = length(time)
 if npts lt 8001
   echo "error: the record is short"
@@ -100,7 +104,9 @@ let vlo_v = mean(v(vlo))
 let vfol_v = mean(v(vfol))
 let vbp_v = mean(v(vbp))
 let vg_v = mean(v(vg))
-print load_drop_mv node_a_mv node_b_mv out_cm_drift_mv vlo_v vfol_v vbp_v vg_v
+let mn_ma = 1e3 * mean(@n.xmnp.nsg13_lv_nmos[ids])
+let reference_ua = 1e6 * abs(mean(@n.xmbr.nsg13_lv_pmos[ids]))
+print load_drop_mv node_a_mv node_b_mv out_cm_drift_mv vlo_v vfol_v vbp_v vg_v mn_ma reference_ua
 
 echo "measures_missing = $missing"
 .endc
