@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work began, and a second reading of it
-raised four more cases (S1 to S4). Each case below was worked through the
+raised four more cases (S1 to S4). The revised plan after the first cut was
+read again against the landed netlists (R12 to R16), and three more cases
+came from the first cut itself (F1 to F3). Each case below was worked through the
 plan and, where the first-cut circuit now exists, checked by the shortest
 simulation that shows it. Figures come from the schematic netlists in
 ``signoff run signoff/mixer.toml`` unless a row names another run.
@@ -126,3 +128,68 @@ simulation that shows it. Figures come from the schematic netlists in
        and IF buffer currents with a second mixer on a steady supply, so a
        circuit stuck at zero fails.
      - startup bench (startup and startup_zero rows)
+   * - R12
+     - With the transconductor replaced by a linear source the first cut gave
+       only +4.5 dBm, and without the MP branches +3.57 against +3.97 dBm. The
+       core set the intercept and hid the derivative superposition.
+     - blocks iip3 margin and iip3_stretch
+     - Fixed at the cause: the quad switches sat in triode at every LO peak
+       and node A carried the IF swing onto MN's drain. The LO is terminated
+       in 100 ohm, the quad is four times wider, and PMOS sources on the
+       outputs lift them above node A's crest. The core is now drawn. The
+       stretch goal is still missed.
+     - twotone and mixing at every corner (iip3, conv_gain), budget intercept
+       split
+   * - R13
+     - Intercept plus gain stayed within about 1 dB across every lever tried,
+       so the first revision's core target was out of reach.
+     - blocks the plan
+     - Every lever was judged by the output-referred intercept at constant
+       gain, at the three corners. It rose by 3.3 to 5.2 dB on the schematic.
+     - budget (IIP3 plus gain per part and corner), the core redesign note
+   * - R14
+     - The LO termination and output sources each cost gain, headroom or
+       noise on their own.
+     - blocks conv_gain or nf_dsb
+     - Taken together with a wider MN (96/0.13 um), which restores the gain,
+       and output sources of 300/0.5 um, which keep their saturation at the
+       output crest. The noise bench was run on every step that was kept.
+     - mixing at fast_hot (conv_gain), noise bench (nf_dsb)
+   * - R15
+     - The split held the drains at DC and drove the core without MN's and
+       MP's drain admittance, so the parts did not compose.
+     - blocks the budget's use
+     - The transconductor is now driven with the node A and B waveforms of
+       the mixer and the core keeps MN and MP in place. The cascade still
+       reads 0.3 to 4.5 dB below the whole, because MN's drain admittance is
+       counted twice and the sum is taken in phase. Two own rows follow MN's
+       and MP's margins over the cycle.
+     - budget intercept split, own rows mn_saturation and mp_saturation
+   * - R16
+     - A static commutation table would put the model's intercept 7 to 9 dB
+       above the transistors.
+     - blocks model_iip3's meaning
+     - Left to the model, which is not built yet.
+     - model bench (pending)
+   * - F1
+     - MN sat 0.03 V inside triode at the fast_hot operating point, and
+       dipped out of saturation at every LO crossover at every corner.
+     - costs margin
+     - Fixed. MN is 96/0.13 um on a flatter current, the LO is halved, and
+       the VLO replica follows MN's current, so node A's low point tracks
+       MN's saturation voltage.
+     - own row mn_saturation at every corner
+   * - F2
+     - The plan asked for a rule script of our own for LU.b and the
+       wide-metal spacing rules.
+     - minor
+     - Dropped. The sign-off's DRC runs the kit's deck, which holds both
+       rules, on each drawn block.
+     - drc of the transconductor's and the multiplier's configurations
+   * - F3
+     - On a fresh machine ``make test`` found no pytest and ``make main`` had no
+       numpy for its post script.
+     - minor
+     - Fixed. Both targets make build/venv from requirements.txt and replace
+       an empty or read-only HOME, and ``.ci/run`` calls ``make test``.
+     - ``.ci/run`` on a clean clone with an empty HOME
