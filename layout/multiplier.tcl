@@ -30,9 +30,19 @@ set reach 0.65       ;# gate or resistor pad to its nearest channel lane
 set pad_inset 0.15   ;# pad centre inside the device box
 set load_pitch 2.0
 set plate_gap 1.0    ;# output landings to the capacitor plates
-set trunk_width {IA 0.3 IB 0.3 VDD 0.8 OUTP 0.6 OUTN 0.6}
-# IA and IB stay near the middle, where every row that they join reaches.
-set trunk_x {IA -1.0 IB 1.0 VDD 0}
+set trunk_x {IA -1.0 IB 1.0 VDD 0}   ;# IA and IB near the middle, where all their rows reach
+
+# DC WIDTHS
+set quad_lanes {OUTP 1.5 OUTN 1.5}                 ;# 1.45 mA per switch
+set quad_pitch 1.6
+set node_strap 3.0                                 ;# IA and IB on M5 at the port, 2.9 mA
+set source_lanes {OUTP 1.5 VDD 1.5 OUTN 1.5}       ;# 1.4 mA per output source
+set source_pitch 2.0
+set out_lane 1.6                                   ;# 1.5 mA per load
+set rail_width 3.2                                 ;# VDD, 5.8 mA on M3 and again on M4
+set load_tab 1.0                                   ;# 0.75 mA per load strip
+set trunk_width {IA 0.3 IB 0.3 VDD 3.2 OUTP 3.2 OUTN 3.2}
+set follower_trunk 0.8                             ;# VDD below the sources
 
 # HELPERS
 set lanes {}
@@ -60,9 +70,13 @@ proc via {kind x y {half 0.1} {height 0.1}} {
 }
 
 # Lanes are painted last, once the trunks that they must reach are known.
-proc lane {net y x1 x2} {
-    global lanes
-    lappend lanes [list $net $y $x1 $x2]
+# A fixed lane keeps its length and takes only the trunks that cross it.
+proc lane {net y x1 x2 {width {}} {fixed 0}} {
+    global lanes lane_width
+    if {$width eq ""} {
+        set width $lane_width
+    }
+    lappend lanes [list $net $y $x1 $x2 $width $fixed]
 }
 
 proc stub {x y1 y2 {half 0.1}} {
@@ -81,13 +95,16 @@ proc centred {device name x y args} {
     select clear
 }
 
-proc channel {y nets x1 x2} {
+proc channel {y nets x1 x2 {pitch {}} {widths {}}} {
     global lane_pitch
+    if {$pitch eq ""} {
+        set pitch $lane_pitch
+    }
     set result {}
     set k 0
     foreach net $nets {
-        set lane_y [expr {$y - $k * $lane_pitch}]
-        lane $net $lane_y $x1 $x2
+        set lane_y [expr {$y - $k * $pitch}]
+        lane $net $lane_y $x1 $x2 [expr {[dict exists $widths $net] ? [dict get $widths $net] : ""}]
         dict set result $net $lane_y
         incr k
     }
@@ -111,8 +128,11 @@ proc coverage {w l offset} {
 
 # One row of MOS units, bottom edge at y and centred on x = 0, with its lanes listed
 # from the top.
-proc mos_row {name device size pattern nets lane_order y} {
-    global unit_gap lane_pitch pad_inset
+proc mos_row {name device size pattern nets lane_order y {lane_pitch {}} {widths {}}} {
+    global unit_gap pad_inset
+    if {$lane_pitch eq ""} {
+        set lane_pitch $::lane_pitch
+    }
     set w [dict get $size w]
     set l [dict get $size l]
     set nf [dict get $size nf]
@@ -129,6 +149,7 @@ proc mos_row {name device size pattern nets lane_order y} {
 
     set count [llength $pattern]
     set gates {}
+    set centres {}
     set i 0
     foreach letter $pattern {
         if {$i == 0} {
@@ -138,7 +159,7 @@ proc mos_row {name device size pattern nets lane_order y} {
             set width [expr {$x2 - $x1}]
             set left [expr {-($count * $width + ($count - 1) * $unit_gap) / 2.0}]
             set cy [expr {($y1 + $y2) / 2.0}]
-            set lane_y [channel [expr {$cy + $lane_top}] $lane_order $left [expr {-$left}]]
+            set lane_y [channel [expr {$cy + $lane_top}] $lane_order $left [expr {-$left}] $lane_pitch $widths]
             select cell ${name}_0
             move e ${left}um
             select clear
@@ -148,6 +169,7 @@ proc mos_row {name device size pattern nets lane_order y} {
             magic::gencell sg13g2::$device ${name}_$i {*}[dict get $options $letter]
         }
         set cx [expr {$left + $i * ($width + $unit_gap) + $width / 2.0}]
+        lappend centres $cx
         lassign [dict get $nets $letter] even odd gate
         for {set strip 0} {$strip <= $nf} {incr strip} {
             set net [expr {$strip % 2 ? $odd : $even}]
@@ -166,7 +188,7 @@ proc mos_row {name device size pattern nets lane_order y} {
         incr i
     }
     return [list box [list $left $y1 [expr {-$left}] $y2] gates $gates lanes $lane_y \
-                 top [expr {$y2 - $pad_inset}] bottom [expr {$y1 + $pad_inset}]]
+                 centres $centres top [expr {$y2 - $pad_inset}] bottom [expr {$y1 + $pad_inset}]]
 }
 
 # A port is labelled on the end of its lane.
@@ -184,6 +206,27 @@ proc port_at {name y end} {
     }
     error "no lane for port $name"
 }
+
+# A load end at y, with a tab beyond it on side (1 up, -1 down) and Metal2 on to the lane
+# at target. Each end carries 0.75 mA, more than the two via1 cuts of the generator's
+# head can take, so the tab adds four.
+proc load_end {x y side target} {
+    global load_tab
+    set back [expr {$y - $side * 0.145}]
+    set tab [expr {$y + $side * 1.05}]
+    set cut_near [expr {$y + $side * 0.3}]
+    set cut_far [expr {$y + $side * 1.0}]
+    set pad [expr {$y - $side * 0.185}]
+    set far [expr {$target eq "" ? $tab : $target + $side * 0.6}]
+    set half [expr {$load_tab / 2.0}]
+    rect m1 [expr {$x - 0.48}] [expr {min($back, $tab)}] [expr {$x + 0.48}] [expr {max($back, $tab)}]
+    rect via1 [expr {$x - 0.35}] [expr {min($cut_near, $cut_far)}] [expr {$x + 0.35}] [expr {max($cut_near, $cut_far)}]
+    rect m2 [expr {$x - $half}] [expr {min($pad, $far)}] [expr {$x + $half}] [expr {max($pad, $far)}]
+    if {$target ne ""} {
+        via via2 $x $target 0.35 0.555
+    }
+}
+
 proc gate_stubs {row side channel} {
     foreach gate [dict get $row gates] {
         lassign $gate net x
@@ -198,19 +241,57 @@ box values 0 0 0 0
 # QUAD
 # Both rows face one LO channel. Each phase has short stubs from one row and long ones
 # from the other, so LOP and LON carry the same metal.
-set q2 [mos_row q2 sg13_lv_nmos $quad_unit $quad_bottom $quad_nets {OUTN IB OUTP} 0]
+set q2 [mos_row q2 sg13_lv_nmos $quad_unit $quad_bottom $quad_nets {OUTN IB OUTP} 0 \
+    $quad_pitch $quad_lanes]
 lassign [dict get $q2 box] quad_left - quad_right
-dict set trunk_x OUTP [expr {$quad_left - 0.8}]
-dict set trunk_x OUTN [expr {$quad_right + 0.8}]
+set trunk_reach [expr {0.4 + [dict get $trunk_width OUTP] / 2.0}]
+dict set trunk_x OUTP [expr {$quad_left - $trunk_reach}]
+dict set trunk_x OUTN [expr {$quad_right + $trunk_reach}]
 set lo_y [expr {[dict get $q2 top] + $reach + $lane_pitch}]
 set rlo_half [expr {[dict get $termination w] / 2.0 + 0.2}]
-set rlo_x [expr {$quad_left - 1.5 - $rlo_half}]
+set rlo_x [expr {$quad_left - 2 * $trunk_reach - 0.6 - $rlo_half}]
 set port_left [expr {$rlo_x - $rlo_half - 1.0}]
 set lo [channel $lo_y {LOP LON} $port_left $quad_right]
 set y [expr {$lo_y + $reach - $pad_inset}]
-set q1 [mos_row q1 sg13_lv_nmos $quad_unit $quad_top $quad_nets {OUTP IA OUTN} $y]
+set q1 [mos_row q1 sg13_lv_nmos $quad_unit $quad_top $quad_nets {OUTP IA OUTN} $y \
+    $quad_pitch $quad_lanes]
 gate_stubs $q2 top $lo
 gate_stubs $q1 bottom $lo
+
+# NODE STRAPS
+# IA and IB gather 2.9 mA each towards their ports, and carry it on M5. Under the strap
+# the M3 lane is cut into one piece per unit, stacked up at the unit centre, so that no
+# piece carries more than half a unit. The strap widens by one unit's share at each stack.
+set quad_pitch_x [expr {[dict get $quad_unit l] + 0.38}]
+set piece [expr {([dict get $quad_unit nf] / 2 - 1) * $quad_pitch_x + 0.15}]
+set node_ends {}
+foreach {row net} [list $q1 IA $q2 IB] {
+    set y [dict get $row lanes $net]
+    set kept {}
+    foreach item $lanes {
+        lassign $item lane_net lane_y
+        if {$lane_net ne $net || abs($lane_y - $y) > 0.001} {
+            lappend kept $item
+        }
+    }
+    set lanes $kept
+    set centres [dict get $row centres]
+    foreach x $centres {
+        lane $net $y [expr {$x - $piece}] [expr {$x + $piece}] {} 1
+        rect m4 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+        via via3 $x $y 0.35 0.35
+        via via4 $x $y 0.35 0.35
+    }
+    set strap_right [lindex [dict get $row box] 2]
+    set count [llength $centres]
+    for {set k 0} {$k < $count} {incr k} {
+        set x1 [expr {[lindex $centres $k] - 0.4}]
+        set x2 [expr {$k + 1 < $count ? [lindex $centres $k+1] : $strap_right}]
+        set half [expr {max(0.4, ($k + 1) * $node_strap / $count / 2)}]
+        rect m5 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    }
+    dict set node_ends $net [list $strap_right $y]
+}
 
 # LO TERMINATION
 # XRLO straddles the LO channel beyond the OUTP trunk, so each end meets its own lane
@@ -228,7 +309,8 @@ set y [expr {[lindex [dict get $q1 box] 3] + $row_gap}]
 set fol [mos_row fol sg13_lv_nmos $follower_unit $followers $follower_nets {IA VDD IB} $y]
 set bias_y [expr {[dict get $fol top] + $reach + $lane_pitch}]
 set y [expr {$bias_y + $reach - $pad_inset}]
-set src [mos_row src sg13_lv_pmos $source_unit $sources $source_nets {OUTP VDD OUTN} $y]
+set src [mos_row src sg13_lv_pmos $source_unit $sources $source_nets {OUTP VDD OUTN} $y \
+    $source_pitch $source_lanes]
 set bias [channel $bias_y {VBP VFOL} $port_left [lindex [dict get $src box] 2]]
 gate_stubs $fol top $bias
 gate_stubs $src bottom $bias
@@ -251,38 +333,40 @@ rect nwell $sx1 $sy1 $sx2 [expr {$tap_y + 0.15 + 0.31}]
 # LOADS
 # Resistors stand between the VDD rail above and the output lanes below. Dummies
 # have both ends on VDD.
-set out_y [expr {$tap_y + 1.0 + $lane_pitch}]
+set out_pitch [expr {$out_lane + 0.4}]
+set out_y [expr {$tap_y + 0.45 + $out_lane / 2.0 + $out_pitch}]
 set load_left [expr {-([llength $loads] - 1) * $load_pitch / 2.0}]
-set outs [channel $out_y {OUTP OUTN} [expr {$load_left - 1.0}] [expr {-$load_left + 1.0}]]
-set load_bottom [expr {$out_y + $reach}]
+set outs [channel $out_y {OUTP OUTN} [expr {$load_left - 1.0}] [expr {-$load_left + 1.0}] \
+    $out_pitch [list OUTP $out_lane OUTN $out_lane]]
+set head [expr {[dict get $load_unit l] / 2.0 + 0.24}]
+set load_y [expr {$out_y + 1.75 + $head}]
+set rail_y [expr {$load_y + $head + 1.7}]
 set i 0
 foreach letter $loads {
     set x [expr {$load_left + $i * $load_pitch}]
-    box values ${x}um ${load_bottom}um ${x}um ${load_bottom}um
-    magic::gencell sg13g2::rppd r_$i guard 0 bar 0 {*}$load_unit
-    lassign [box values] x1 y1 x2 y2
-    select cell r_$i
-    move w [expr {($x2 - $x1) / 2.0}]um
-    move s ${pad_inset}um
-    select clear
-    set top [expr {$y2 - 2 * $pad_inset}]
-    set rail_y [expr {$top + $reach}]
-    stub $x $top $rail_y
+    centred rppd r_$i $x $load_y guard 0 bar 0 {*}$load_unit
     set net [dict get $load_nets $letter]
+    load_end $x [expr {$load_y + $head}] 1 $rail_y
     if {$net eq "VDD"} {
-        rect m2 [expr {$x - 0.15}] $load_bottom [expr {$x + 0.15}] $top
+        load_end $x [expr {$load_y - $head}] -1 {}
+        rect m2 [expr {$x - 0.15}] [expr {$load_y - $head}] [expr {$x + 0.15}] [expr {$load_y + $head}]
     } else {
-        stub $x $load_bottom [dict get $outs $net]
+        load_end $x [expr {$load_y - $head}] -1 [dict get $outs $net]
     }
     incr i
 }
-lane VDD $rail_y [expr {$load_left - 1.0}] [expr {-$load_left + 1.0}]
+
+# The rail is doubled on M4, so that it carries the sources' and the loads' 5.8 mA.
+set rail_x [expr {-$load_left + 1.0}]
+lane VDD $rail_y [expr {-$rail_x}] $rail_x $rail_width
+rect m4 [expr {-$rail_x}] [expr {$rail_y - $rail_width / 2.0}] $rail_x [expr {$rail_y + $rail_width / 2.0}]
+via via3 0 $rail_y [expr {$rail_x - 0.3}] 0.555
 
 # OUTPUT FILTER
 # The bottom plates are joined on the axis into one VSS plate, with the top plates
 # kept the TopMetal1 space apart. Each top plate comes down to its output trunk through
 # a TopMetal1 tab and a landing below the plates.
-set land_y [expr {$rail_y + 1.5}]
+set land_y [expr {$rail_y + $rail_width / 2.0 + 1.0}]
 set plate_half [expr {[dict get $filter_unit w] / 2.0 + 0.6}]
 set plate_y [expr {$land_y + 0.5 + $plate_gap + $plate_half}]
 rect m5 -0.5 [expr {$plate_y - $plate_half}] 0.5 [expr {$plate_y + $plate_half}]
@@ -298,30 +382,39 @@ foreach {net side} {OUTP -1 OUTN 1} {
 }
 
 # TRUNKS AND LANES
-# A lane reaches the trunks of its net, and a trunk drops a via on every lane of its net.
+# A lane reaches the trunks of its net, and a trunk drops a via array on every lane of its
+# net. The VDD trunk stays narrow below the sources, where only the followers draw on it.
+set vdd_floor [expr {[dict get $src lanes VDD] - [dict get $source_lanes VDD] / 2.0}]
 foreach {net x} $trunk_x {
+    set wide [dict get $trunk_width $net]
     set ys {}
     if {[dict exists $trunk_ends $net]} {
         lappend ys [dict get $trunk_ends $net]
     }
     set index 0
     foreach item $lanes {
-        lassign $item lane_net y x1 x2
-        if {$lane_net eq $net} {
-            lset lanes $index [list $net $y [expr {min($x1, $x - 0.5)}] [expr {max($x2, $x + 0.5)}]]
-            via via3 $x $y
+        lassign $item lane_net y x1 x2 width fixed
+        if {$lane_net eq $net && (!$fixed || ($x > $x1 && $x < $x2))} {
+            set trunk [expr {$net eq "VDD" && $y < $vdd_floor ? $follower_trunk : $wide}]
+            set span [expr {$fixed ? 0 : max(0.5, $trunk / 2.0)}]
+            lset lanes $index [list $net $y [expr {min($x1, $x - $span)}] [expr {max($x2, $x + $span)}] $width $fixed]
+            via via3 $x $y [expr {max(0.1, ($trunk - 0.3) / 2.0)}] [expr {max(0.1, min(0.555, ($width - 0.3) / 2.0))}]
             lappend ys $y
         }
         incr index
     }
-    set half [expr {[dict get $trunk_width $net] / 2.0}]
-    rect m4 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
-        [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+    set end [expr {$wide > 1.0 ? 0.7 : 0.15}]
+    set low [expr {[tcl::mathfunc::min {*}$ys] - $end}]
+    set high [expr {[tcl::mathfunc::max {*}$ys] + $end}]
+    if {$net eq "VDD"} {
+        rect m4 [expr {$x - $follower_trunk / 2.0}] $low [expr {$x + $follower_trunk / 2.0}] $vdd_floor
+        set low $vdd_floor
+    }
+    rect m4 [expr {$x - $wide / 2.0}] $low [expr {$x + $wide / 2.0}] $high
 }
-set half [expr {$lane_width / 2.0}]
 foreach item $lanes {
-    lassign $item net y x1 x2
-    rect m3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    lassign $item net y x1 x2 width
+    rect m3 $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
 }
 
 # SUBSTRATE TIE
@@ -345,9 +438,13 @@ for {set x [expr {-$plate_half * 2 + 2.0}]} {$x < $plate_half * 2 - 1.0} {set x 
 }
 
 # PORTS
-# In the schematic's order.
-port_at IA [dict get $q1 lanes IA] right
-port_at IB [dict get $q2 lanes IB] right
+# In the schematic's order. IA and IB are taken off the ends of their M5 straps.
+foreach net {IA IB} {
+    lassign [dict get $node_ends $net] x y
+    box values [expr {$x - 0.3}]um [expr {$y - 0.15}]um ${x}um [expr {$y + 0.15}]um
+    label $net c m5
+    port make
+}
 port_at LOP [dict get $lo LOP] left
 port_at LON [dict get $lo LON] left
 port_at OUTP [dict get $outs OUTP] left

@@ -12,6 +12,9 @@ set rb_l 8.0
 set rl_w 1.0           ;# XRLP, XRLN, branch lift, drawn as two strips each
 set rl_l 43.5
 
+# DC WIDTHS (um)
+set node_bus 1.5       ;# IA and IB on Metal4, doubled on Metal5 where they carry 2.9 mA
+
 set out build/layout
 set gap 1.0            ;# diffusion gap between units of a row
 
@@ -40,6 +43,14 @@ proc riser {x y1 y2 {half 0.25}} {
     rect m3 [expr {$x - $half}] [expr {min($y1, $y2) - 0.25}] [expr {$x + $half}] [expr {max($y1, $y2) + 0.25}]
     rect via2 [expr {$x - $half}] [expr {$y1 - 0.15}] [expr {$x + $half}] [expr {$y1 + 0.15}]
     rect via3 [expr {$x - $half}] [expr {$y2 - 0.25}] [expr {$x + $half}] [expr {$y2 + 0.25}]
+}
+
+# An MN drain riser carries half a unit, 0.73 mA, so it gets 0.8 um of M3 and 2 x 3 cuts
+# in each via.
+proc drain_riser {x y1 y2} {
+    rect m3 [expr {$x - 0.4}] [expr {min($y1, $y2) - 0.6}] [expr {$x + 0.4}] [expr {max($y1, $y2) + 0.6}]
+    rect via2 [expr {$x - 0.35}] [expr {$y1 - 0.555}] [expr {$x + 0.35}] [expr {$y1 + 0.555}]
+    rect via3 [expr {$x - 0.35}] [expr {$y2 - 0.555}] [expr {$x + 0.35}] [expr {$y2 + 0.555}]
 }
 
 proc bus {layer x1 x2 span} {
@@ -161,15 +172,15 @@ set right [expr {[lindex $mp_x end] + $mp_dummy_half + 3.0}]
 # the four strips of the branch lift at a 2 um pitch.
 # IA and IB lie on either side of the gate buses, so each runs beside the gate of its own
 # side only and the crossed gate-drain couplings stay equal and small.
-set mn_y [expr {1.8 + $mn_fw / 2 + 0.095}]
+set mn_y [expr {2.8 + $mn_fw / 2 + 0.095}]
 lassign [bands $mn_y $mn_fw] mn_s0 mn_s1 mn_d0 mn_d1 mn_g0 mn_g1
-set bus_ia [list [expr {$mn_g1 + 0.4}] [expr {$mn_g1 + 1.2}]]
-set bus_rfp [list [expr {$mn_g1 + 1.6}] [expr {$mn_g1 + 2.2}]]
-set bus_rfn [list [expr {$mn_g1 + 2.7}] [expr {$mn_g1 + 3.3}]]
-set bus_ib [list [expr {$mn_g1 + 3.7}] [expr {$mn_g1 + 4.5}]]
-set bus_ibp [list [expr {$mn_g1 + 4.9}] [expr {$mn_g1 + 5.4}]]
-set bus_iap [list [expr {$mn_g1 + 5.8}] [expr {$mn_g1 + 6.3}]]
-set mp_y [expr {$mn_g1 + 7.0 + $mp_fw / 2 + 0.095}]
+set bus_ia [list [expr {$mn_g1 + 0.4}] [expr {$mn_g1 + 0.4 + $node_bus}]]
+set bus_rfp [list [expr {[lindex $bus_ia 1] + 0.4}] [expr {[lindex $bus_ia 1] + 1.0}]]
+set bus_rfn [list [expr {[lindex $bus_rfp 1] + 0.5}] [expr {[lindex $bus_rfp 1] + 1.1}]]
+set bus_ib [list [expr {[lindex $bus_rfn 1] + 0.4}] [expr {[lindex $bus_rfn 1] + 0.4 + $node_bus}]]
+set bus_ibp [list [expr {[lindex $bus_ib 1] + 0.4}] [expr {[lindex $bus_ib 1] + 0.9}]]
+set bus_iap [list [expr {[lindex $bus_ibp 1] + 0.4}] [expr {[lindex $bus_ibp 1] + 0.9}]]
+set mp_y [expr {[lindex $bus_iap 1] + 0.7 + $mp_fw / 2 + 0.095}]
 lassign [bands $mp_y $mp_fw] mp_d0 mp_d1 mp_s0 mp_s1 mp_g0 mp_g1
 set tie [list [expr {$mp_g1 + 0.4}] [expr {$mp_g1 + 1.0}]]
 set bus_sp [list [expr {[lindex $tie 1] + 0.5}] [expr {[lindex $tie 1] + 1.0}]]
@@ -195,14 +206,18 @@ foreach x $mn_x side {dummy P N N P dummy} {
     set drain [expr {$side eq "P" ? $bus_ia : $bus_ib}]
     riser $x [mid $mn_g0 $mn_g1] [mid {*}$gate] 0.15
     foreach sign {-1 1} {
-        riser [expr {$x + $sign * 0.55 * $mn_half}] [mid $mn_d0 $mn_d1] [mid {*}$drain] 0.35
+        drain_riser [expr {$x + $sign * 0.55 * $mn_half}] [mid $mn_d0 $mn_d1] [mid {*}$drain]
     }
 }
 
-# Sources to the rail, through one M2 plate under the whole row.
+# Sources to the rail, through one M2 plate under the whole row that runs on to the VSS
+# pin. The 5.8 mA of both sides needs more than its 3.9 um, so an M3 plate over it,
+# joined by a strip of via2, takes half.
 set mn_left [expr {[lindex $mn_x 0] - $mn_dummy_half}]
 set mn_right [expr {[lindex $mn_x end] + $mn_dummy_half}]
-rect m2 $mn_left 0.3 $mn_right $mn_s1
+rect m2 $mn_left 0.3 $right $mn_s1
+rect m3 $mn_left 0.3 $right $mn_s1
+rect via2 [expr {$mn_left + 0.3}] 1.2 [expr {$right - 0.3}] 2.31
 tap psd psc 0.5 0.4 $right 1.0
 
 # MP ROW
@@ -301,6 +316,15 @@ bus m4 [expr {$rp_x - 0.4}] $mp_end $bus_sp
 bus m4 [expr {$rn_x - 0.4}] $mp_end $bus_sn
 foreach span [list $bus_ia $bus_ib $bus_ibp $bus_iap] {
     bus m4 [expr {$mp_left - 1.5}] $right $span
+}
+
+# Each node carries 1.45 mA past its first MN unit and 2.9 mA past its second. Both are
+# doubled on M5 over the same track from the first IB unit on, so that the two straps are
+# alike.
+set strap_left [expr {[lindex $mn_x 2] - 0.55 * $mn_half - 0.5}]
+foreach span [list $bus_ia $bus_ib] {
+    bus m5 $strap_left $right $span
+    rect via4 [expr {$strap_left + 0.3}] [expr {[mid {*}$span] - 0.35}] [expr {$right - 0.3}] [expr {[mid {*}$span] + 0.35}]
 }
 
 # The MP drain buses join the MN drain buses just beyond each end of the MP row.
