@@ -35,10 +35,10 @@ mlm_transconductor is now drawn, and the mixer's rows take its extracted netlist
 
 | mlm_transconductor (`signoff run signoff/transconductor.toml`) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Transconductance per side at 2.4 GHz, extracted (mS) | at least 10 | 19.25 | 14.91 | 23.77 |
+| Transconductance per side at 2.4 GHz, extracted (mS) | at least 10 | 19.24 | 14.90 | 23.76 |
 | Same, schematic (mS) | | 19.37 | 15.03 | 23.90 |
 
-The schematic row is from `signoff sim signoff/transconductor.toml transconductor --schematic` at the three corners. In the sign-off run the layout passes the kit's DRC deck and LVS, covers 1433 um2 and carries 177 fF of extracted wiring capacitance. Its picture, [doc/layout_transconductor.png](doc/layout_transconductor.png), is made by `make pictures`.
+The schematic row is from `signoff sim signoff/transconductor.toml transconductor --schematic` at the three corners. In the sign-off run the layout passes the kit's DRC deck and LVS, covers 1554 um2 and carries 183 fF of extracted wiring capacitance. Its picture, [doc/layout_transconductor.png](doc/layout_transconductor.png), is made by `make pictures`.
 
 ## Use
 
