@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work began, and a second reading of it
 raised four more cases (S1 to S4). The revised plan after the first cut was
-read again against the landed netlists (R12 to R16), and three more cases
-came from the first cut itself (F1 to F3). Each case below was worked through the
+read again against the landed netlists (R12 to R16), and more cases came
+from the first cut and the drawn core (F1 to F5). Each case below was worked through the
 plan and, where the first-cut circuit now exists, checked by the shortest
 simulation that shows it. Figures come from the schematic netlists in
 ``signoff run signoff/mixer.toml`` unless a row names another run.
@@ -193,3 +193,22 @@ simulation that shows it. Figures come from the schematic netlists in
      - Fixed. Both targets make build/venv from requirements.txt and replace
        an empty or read-only HOME, and ``.ci/run`` calls ``make test``.
      - ``.ci/run`` on a clean clone with an empty HOME
+   * - F4
+     - The first drawing of the redesigned multiplier carried up to 2.9 mA of
+       DC at fast_hot on 0.3 um lanes for nodes A and B, and 5.8 mA on the
+       VDD and VSS rails, which no electromigration rule allows.
+     - blocks release
+     - Fixed against the project's own rule of 1 mA per um of Metal1 to
+       Metal5 and 0.2 mA per via cut, since the kit's current-density figures
+       could not be read here. Nodes A and B gained under 4 fF.
+     - widths listed in the DC-current layout note; DRC and LVS of both
+       drawn blocks
+   * - F5
+     - Some mismatch samples of the offset bench print OSDI vmax warnings on
+       the bias resistors XRS and XRX at slow_cold and fast_hot.
+     - minor
+     - No fix needed. The warning fires above the rppd model's default vmax
+       of 9.9e9 V, during the first Newton attempt at the operating point;
+       gmin stepping then converges to a working point whose offset lies
+       within the other samples' spread.
+     - offset bench (if_offset row), OSDI vmax note

@@ -52,7 +52,13 @@ The tests:
 
 The sign-off command `signoff` is a tool that this project needs. It judges the benches at every corner against the locked limits; only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. `bash .ci/run` installs what it uses, runs the tests and the whole sign-off run, and prints the pending list.
 
-`make build` draws mlm_transconductor into build/layout with Magic (`make layout`).
+`make build` draws mlm_transconductor and mlm_multiplier into build/layout with Magic (`make layout`) and reads every configuration. Longer runs are make targets whose results are committed:
+
+| Target | What it runs | Result |
+|---|---|---|
+| `make budget` | the error budget at the three corners, on the schematic | doc/budget.md |
+| `make crossings` | each block's shortest bench, and the mixer's gain and intercept, at the crossings of the specification's ranges | doc/crossings.md |
+| `make pictures` | the layout pictures | doc/layout_*.png |
 
 Other needs: ngspice 45, Magic and KLayout with the IHP SG13G2 kit under `PDK_ROOT`, and Python 3 with the packages in `requirements.txt`.
 
