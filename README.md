@@ -14,31 +14,35 @@ The RF input is terminated on chip in 100 ohm and converted to current by the NM
 
 ## Results
 
-Every figure below is from the schematic netlists, from `signoff run signoff/mixer.toml` as run by `.ci/run` before the transconductor and the multiplier were drawn. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs).
+The transconductor and the multiplier are drawn, and every whole-mixer row takes their extracted netlists (capacitance only); the bias and IF buffer blocks are still schematics, so signoff labels the rows "on the schematic". The extracted figures below are from `signoff run signoff/mixer.toml`, as `.ci/run` runs it, on commit e8ef3e5 in a clean clone. The schematic figures are from `signoff sim signoff/mixer.toml mixing twotone --schematic` on the same schematics. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs).
 
-| Row | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| Conversion gain (dB) | at least 4 | 5.08 | 5.03 | 4.17 |
-| IIP3, -15 dBm per tone (dBm) | at least +3 | +3.97 | +3.30 | +4.93 |
-| IF offset, 3 sigma of 24 samples (mV) | within 30 | 2.4 | | |
-| Start-up from a 1 us ramp (us) | at most 2 | 1.30 | 1.58 | 1.08 |
-| Start-up from the zero state (us) | at most 2 | 0.50 | 0.55 | 0.37 |
-| DSB noise figure, .noise estimate (dB) | at most 16 | 15.0 | | |
-| Supply power (mW) | at most 18 | 8.7 | | |
-| Model agreement (dB) | within 1.5 | not built | | |
-| Least MP source-drain voltage, two tones (mV), own row | at least 100 | 46.7 | 61.5 | 56.1 |
-| Least quad current over its mean, two tones, own row | at least 0.2 | 0.062 | 0.0063 | 0.19 |
+| Row | Limit | Netlist | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| Conversion gain (dB) | at least 4 | extracted | 6.25 | 6.81 | 5.78 |
+| | | schematic | 6.53 | 7.16 | 5.99 |
+| IIP3, -15 dBm per tone (dBm) | at least +3 | extracted | +6.66 | +5.73 | +6.31 |
+| | | schematic | +6.99 | +6.39 | +6.42 |
+| IF offset, 3 sigma of 24 samples (mV) | within 30 | extracted | 1.6 | | |
+| Start-up from a 1 us ramp (us) | at most 2 | extracted | 1.08 | 1.27 | 0.96 |
+| Start-up from the zero state (us) | at most 2 | extracted | 0.67 | 1.21 | 0.35 |
+| DSB noise figure, .noise estimate (dB) | at most 16 | extracted | 13.8 | | |
+| Supply power (mW) | at most 18 | extracted | 8.1 | | |
+| Model agreement (dB) | within 1.5 | | not built | | |
+| MP source-drain voltage, least, own row (mV) | at least 100 | extracted | 216 | 271 | 155 |
+| MN drain margin over its saturation voltage, least, own row (mV) | at least 0 | extracted | 28 | 27 | 39 |
+| MP source-drain voltage less 4 kT/q, least, own row (mV) | at least 0 | extracted | 113 | 190 | 32 |
+| Quad current over its mean, least, own row | at least 0.2 | schematic, `make budget` | 0.18 | 0.056 | 0.32 |
 
-The IIP3 stretch goal (+10 dBm at tt) is missed, and so are our own two headroom rows, which keep the weak-inversion branch in saturation and the quad current away from zero. The error budget, split by block at each corner, is in [doc/budget.md](doc/budget.md). What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+Over a fixed-seed mismatch run of 8 samples at tt (extracted) the gain spans 5.60 to 6.89 dB and the IIP3 +5.74 to +6.82 dBm, against the same limits. At the four crossings of supply and temperature at each corner, and at seven crossings of process, passives, supply and temperature, the gain stays above 5.03 dB and the IIP3 above +4.12 dBm ([doc/crossings.md](doc/crossings.md), `make crossings`, extracted).
 
-mlm_transconductor is now drawn, and the mixer's rows take its extracted netlist (capacitance only). At tt the mixing and two-tone benches then give 4.94 dB of gain and +3.80 dBm of IIP3 (`signoff sim signoff/mixer.toml mixing twotone --corner tt`); the other corners have not been run on it yet.
+The IIP3 stretch goal (+10 dBm at tt) is missed. The quad current row is not measured on the drawn multiplier, whose switches are renumbered after extraction, and stays pending with its schematic figure. The error budget, with the intercept split by block at each corner, is in [doc/budget.md](doc/budget.md). What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
-| mlm_transconductor (`signoff run signoff/transconductor.toml`) | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| Transconductance per side at 2.4 GHz, extracted (mS) | at least 10 | 19.24 | 14.90 | 23.76 |
-| Same, schematic (mS) | | 19.37 | 15.03 | 23.90 |
+| Drawn block | Own row | Limit | tt | slow_cold | fast_hot | Area (um2) | Wiring (fF) |
+|---|---|---|---|---|---|---|---|
+| mlm_transconductor | transconductance per side at 2.4 GHz (mS) | at least 10 | 19.24 | 14.90 | 23.76 | 1554 | 183 |
+| mlm_multiplier | conversion gain from the driving gates to the outputs (dB) | at least 5.4 | 7.61 | 6.76 | 7.63 | 4323 | 377 |
 
-The schematic row is from `signoff sim signoff/transconductor.toml transconductor --schematic` at the three corners. In the sign-off run the layout passes the kit's DRC deck and LVS, covers 1554 um2 and carries 183 fF of extracted wiring capacitance. Its picture, [doc/layout_transconductor.png](doc/layout_transconductor.png), is made by `make pictures`.
+The block figures are extracted, from `signoff run signoff/transconductor.toml` and `signoff run signoff/multiplier.toml`, which also pass the kit's DRC deck and LVS. The pictures are [doc/layout_transconductor.png](doc/layout_transconductor.png) and [doc/layout_multiplier.png](doc/layout_multiplier.png).
 
 ## Use
 
