@@ -92,9 +92,10 @@ simulation that shows it. Figures come from the schematic netlists in
      - The CPU table no longer adds up once settling, faults and the drawn
        blocks are included.
      - costs margin
-     - The whole CI run, sign-off and the planted start-up fault included,
-       took 94 s of wall time on 8 cores in a clean clone, so there is room
-       for the model and the layout.
+     - With both core blocks extracted, one finger per device, a two-tone
+       run takes about 3 minutes instead of 30 s. The whole CI run took
+       1376 s on 8 cores in a clean clone, so the supply and temperature
+       crossings moved to ``make crossings``. The model will need room.
      - ``.ci/run`` wall time
    * - S1
      - The noise formula divides the output term by the pin-referred gain,
