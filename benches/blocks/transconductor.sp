@@ -10,7 +10,7 @@ VDD vdd 0 {vdd}
 * mixer), so the slow_cold figure here is low.
 XRCM vdd vcm 0 rppd w=1u l=21.5u b=0 ; about 0.1 mA into the replica at tt
 XMNR vcm vcm 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 ; one MN finger
-XCCM vcm 0 cap_cmim w=58u l=58u ; 5 pF, a quarter of the bias block's VCM capacitance, enough for the MP current at 2.4 GHz
+XCCM vcm 0 cap_cmim w=58u l=58u ; 5 pF, a quarter of the bias block's 20 pF on VCM
 
 * The lift currents return through the termination, so a copy of them is sunk from VCM.
 XRLS vdd nls 0 rppd w=1u l=20.5u b=0 ; as in the bias block
