@@ -117,6 +117,11 @@ def grid_points(length, top=TOP_HZ):
 
 def tone_amplitude(time, values, freq, start, length, base=BASE_HZ, top=TOP_HZ):
     """Peak amplitude of the tone at freq over a window of whole base periods."""
+    return abs(tone_phasor(time, values, freq, start, length, base, top))
+
+
+def tone_phasor(time, values, freq, start, length, base=BASE_HZ, top=TOP_HZ):
+    """Complex amplitude A exp(j phi) of the tone A cos(2 pi freq (t - start) + phi) over a window of whole base periods."""
     periods = length * base
     if round(periods) < 1 or abs(periods - round(periods)) > 1e-6:
         raise WaveformError(f"window of {length * 1e9:g} ns is not a whole number of {base / 1e6:g} MHz periods")
@@ -130,7 +135,7 @@ def tone_amplitude(time, values, freq, start, length, base=BASE_HZ, top=TOP_HZ):
         raise WaveformError(f"{freq / 1e6:g} MHz is above half the resampling rate")
     samples = resample(time, values, start, length, points)
     phase = np.exp(-2j * np.pi * index * np.arange(points) / points)
-    return 2 * abs(samples @ phase) / points
+    return 2 * (samples @ phase) / points
 
 
 def conversion_gain_db(record, start, length, if_freq=100e6, rf_freq=2.4e9):

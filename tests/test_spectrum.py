@@ -71,6 +71,17 @@ def test_uneven_steps_at_rf():
     assert spectrum.tone_amplitude(time, values, 2.4e9, START, LENGTH) == pytest.approx(0.08, rel=1e-3)
 
 
+def test_phasor_keeps_amplitude_and_phase_from_the_window_start():
+    time = uneven_time()
+    values = tone(time - START, 100e6, 0.04, 0.9) + tone(time - START, 125e6, 0.02, -2.5)
+    for freq, amplitude, phase in ((100e6, 0.04, 0.9), (125e6, 0.02, -2.5)):
+        found = spectrum.tone_phasor(time, values, freq, START, LENGTH)
+        assert abs(found) == pytest.approx(amplitude, rel=2e-4)
+        assert np.angle(found) == pytest.approx(phase, abs=1e-3)
+    negative = spectrum.tone_phasor(time, -values, 100e6, START, LENGTH)
+    assert np.angle(negative) == pytest.approx(0.9 - math.pi, abs=1e-3)
+
+
 def test_conversion_gain():
     record = mixer_record(uneven_time())
     assert spectrum.conversion_gain_db(record, START, LENGTH) == pytest.approx(20 * math.log10(2), abs=0.01)
