@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work began, and a second reading of it
 raised four more cases (S1 to S4). The revised plan after the first cut was
 read again against the landed netlists (R12 to R16), and more cases came
-from the first cut and the drawn core (F1 to F5). Each case below was worked through the
+from the first cut, the drawn core and the model (F1 to F10). Each case below was worked through the
 plan and, where the first-cut circuit now exists, checked by the shortest
 simulation that shows it. Figures come from the schematic netlists in
 ``signoff run signoff/mixer.toml`` unless a row names another run.
@@ -85,9 +85,10 @@ simulation that shows it. Figures come from the schematic netlists in
      - A fault planted where the model takes a sweep is followed by the model,
        so no check fails.
      - blocks the faults check
-     - The model-visible fault will go into the IF coupling capacitor, which
-       the model takes from its design value.
-     - fault entry (pending with the model)
+     - The model-visible fault is in the IF coupling capacitor, which the
+       model takes from its design value in model/mixer.va. The patch draws
+       both capacitors 3.6 um long instead of 36 um.
+     - fault coupling_capacitor (model_agreement row)
    * - R11
      - The CPU table no longer adds up once settling, faults and the drawn
        blocks are included.
@@ -170,8 +171,11 @@ simulation that shows it. Figures come from the schematic netlists in
      - A static commutation table would put the model's intercept 7 to 9 dB
        above the transistors.
      - blocks model_iip3's meaning
-     - Left to the model, which is not built yet.
-     - model bench (pending)
+     - The model bench fits the core's output cubic from a transient of the
+       whole mixer with its RF source at rest and two differential current
+       tones drawn from A and B, so MN's and MP's drains stay in place. Its
+       IIP3 now reads below the transistors' (F9), not above.
+     - model bench (model_iip3, printed beside twotone)
    * - F1
      - MN sat 0.03 V inside triode at the fast_hot operating point, and
        dipped out of saturation at every LO crossover at every corner.
@@ -213,3 +217,47 @@ simulation that shows it. Figures come from the schematic netlists in
        gmin stepping then converges to a working point whose offset lies
        within the other samples' spread.
      - offset bench (if_offset row), OSDI vmax note
+   * - F6
+     - A tanh commutation curve left 4.4 % of t_max rms against the core's
+       DC sweep at tt, because the swept curve runs straight to a sharp knee
+       near 0.25 V and then creeps up.
+     - blocks model_agreement
+     - Fixed. The model takes t_max x / (1 + abs(x)^n)^(1/n) with the
+       sharpness n fitted, which leaves 1.4 % rms. The bench stops above 3 %.
+     - model bench, commutation fit tests
+   * - F7
+     - The core's output resistance at LO balance (175 ohm at tt) is lower
+       than fully commutated (222 ohm), so an AC run at balance misplaces the
+       model's output pole.
+     - minor
+     - Fixed. The pole takes t_max from the DC sweep and only the
+       capacitance from the AC run.
+     - model bench
+   * - F8
+     - The LO sweep needed gmin stepping with singular-matrix warnings at
+       slow_cold, and reached only 0.574 V at the pins at fast_hot, where the
+       LO termination is at its bcs value.
+     - blocks model_agreement
+     - Fixed. Each half of the sweep starts at balance, and the source reaches
+       0.75 V per side. The LO termination is read from the same sweep, which
+       moved the fast_hot gain error by 0.14 dB.
+     - model bench at slow_cold and fast_hot
+   * - F9
+     - The model's IIP3 reads below the transistors' (+4.23 against +6.66 dBm
+       at tt, +2.00 against +5.73 at slow_cold, +6.07 against +6.31 at
+       fast_hot, extracted). Its transconductor comes from a DC sweep with the
+       drains held, so it lacks the third-order current that MN's drains make
+       while A and B swing at twice the LO, which partly cancels the core's.
+       The budget's split shows the same shortfall.
+     - minor
+     - None. The row is reported only, and the model errs on the low side.
+       Gain agreement and compression are not affected.
+     - model bench (model_iip3), budget intercept split
+   * - F10
+     - A coupling capacitor drawn 3.6 um long instead of 36 um costs the
+       transistors 7 dB of gain, which the model, holding the design value,
+       does not follow.
+     - planted fault
+     - Caught by model_agreement (7.5 dB of gain error at tt on the
+       schematic).
+     - fault coupling_capacitor

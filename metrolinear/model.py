@@ -291,7 +291,19 @@ wrdata {label}_down.txt lo out
              "by ideal sources, RF source at rest")
     corner.simulate(label, title, body, control, wiring=wiring)
     halves = [read_table(corner.folder / f"{label}_{half}.txt", "v-sweep") for half in ("up", "down")]
-    return sorted_sweep(joined(halves), "lo", ["out"])
+    return sorted_sweep(joined(halves), "lo", ["out"]) | {"r_lo": lo_termination(halves[0]["v-sweep"], halves[0]["lo"])}
+
+
+def lo_termination(source_half, pins, span=0.05, source_ohm=SOURCE_OHM):
+    """Resistance across the LO pins from a sweep of half the open-circuit voltage and the pin voltage it gave."""
+    source_half, pins = np.asarray(source_half, float), np.asarray(pins, float)
+    near = (source_half > 0) & (source_half <= span)
+    if near.sum() < 3:
+        raise ModelError(f"{near.sum()} LO sweep points within {span:g} V of balance, at least 3 needed")
+    ratio = pins[near] / (2 * source_half[near])
+    if not np.all((ratio > 0) & (ratio < 1)):
+        raise ModelError("LO pins do not lie between the source and zero")
+    return float(np.mean(source_ohm * ratio / (1 - ratio)))
 
 
 def joined(tables):
@@ -403,7 +415,7 @@ def characterise(corner, design):
     plus, minus = core_sweep(corner, SHIFT_AMPS), core_sweep(corner, -SHIFT_AMPS)
     if not np.allclose(plus["lo"], minus["lo"], atol=1e-6):
         raise ModelError("the two commutation sweeps reached different LO voltages")
-    commutation = commutation_fit(plus["lo"], (plus["out"] - minus["out"]) / (2 * SHIFT_AMPS))
+    commutation = commutation_fit(plus["lo"], (plus["out"] - minus["out"]) / (2 * SHIFT_AMPS)) | {"r_lo": plus["r_lo"]}
     residuals = {"fit_residual_ua": 1e6 * residual, "commutation_residual": commutation.pop("commutation_residual")}
     parameters |= commutation
 
@@ -439,6 +451,7 @@ FIGURES = [
     ("input_ff", lambda found: 1e15 * found["parameters"]["c_in"]),
     ("commutation_ohm", lambda found: found["parameters"]["t_max"]),
     ("switch_mv", lambda found: 1e3 * found["parameters"]["v_switch"]),
+    ("lo_termination_ohm", lambda found: found["parameters"]["r_lo"]),
     ("core_out_ohm", lambda found: found["parameters"]["r_out"]),
     ("balance_ohm", lambda found: found["fits"]["balance_ohm"]),
     ("core_out_ff", lambda found: 1e15 * found["parameters"]["c_out"]),

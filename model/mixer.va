@@ -18,7 +18,7 @@ module mlm_mixer_model(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, vcm, vlo);
     parameter real i_limit = 10m from (0:inf);
 
     // CORE
-    parameter real r_lo = 100 from (0:inf);         // LO termination
+    parameter real r_lo = 100 from (0:inf);         // LO termination, across the pins
     parameter real t_max = -175;                    // transresistance at full commutation
     parameter real v_switch = 0.25 from (0:inf);
     parameter real sharpness = 4 from [1:inf);

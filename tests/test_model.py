@@ -103,6 +103,19 @@ def test_commutation_fit_fails_on_a_curve_it_cannot_follow():
         model.commutation_fit(volts, 200 * np.cos(12 * volts) * np.sign(volts))
 
 
+def test_lo_termination_from_the_pin_ratio():
+    source_half = np.arange(0, 0.76, 0.005)
+    for resistance in (90.3, 106.9):
+        pins = 2 * source_half * resistance / (resistance + model.SOURCE_OHM)
+        assert model.lo_termination(source_half, pins) == pytest.approx(resistance, rel=1e-9)
+
+
+def test_lo_termination_needs_points_near_balance():
+    source_half = np.arange(0.1, 0.76, 0.005)
+    with pytest.raises(ModelError):
+        model.lo_termination(source_half, source_half)
+
+
 # INPUT AND OUTPUT
 
 def test_input_fit_recovers_a_termination_with_capacitance():
