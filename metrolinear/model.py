@@ -148,7 +148,7 @@ def input_fit(pins, current, freq=RF_HZ, source_ohm=SOURCE_OHM):
     conductance, capacitance = 2 * admittance.real, 2 * admittance.imag / (2 * math.pi * freq)
     if not conductance > 0 or capacitance < 0:
         raise ModelError(f"input admittance {admittance:.4g} S is not a conductance with a shunt capacitance")
-    return {"gm_rf": abs(current / pins), "g_in": conductance, "c_in": capacitance}
+    return {"g1": abs(current / pins), "g_in": conductance, "c_in": capacitance}
 
 
 def side_impedance(freq, parameters):
@@ -408,8 +408,9 @@ def model_figures(folder, parameters, design, vdd):
 def characterise(corner, design):
     point = operating_point(corner)
     pins, current = transconductor_sweep(corner, point["va"], point["vcm"])
+    # The linear term is the transconductance at 2.4 GHz, and the sweep's own g1 is kept beside it.
     parameters = transconductor_fit(pins, current)
-    residual = parameters.pop("fit_residual")
+    residual, g1_dc = parameters.pop("fit_residual"), parameters.pop("g1")
     parameters |= input_fit(*transconductor_ac(corner, point["va"]))
 
     plus, minus = core_sweep(corner, SHIFT_AMPS), core_sweep(corner, -SHIFT_AMPS)
@@ -426,12 +427,12 @@ def characterise(corner, design):
 
     omega = 2 * math.pi * RF_HZ
     pin_ratio = 1 / (1 + SOURCE_OHM * (parameters["g_in"] + 1j * omega * parameters["c_in"]) / 2)
-    drive = parameters["gm_rf"] * budget.source_amplitude(TWO_TONE_DBM) * abs(pin_ratio)
+    drive = parameters["g1"] * budget.source_amplitude(TWO_TONE_DBM) * abs(pin_ratio)
     phasors = core_tones(corner, drive)
     cubic = output_cubic(phasors, design | parameters)
     parameters["b3"] = cubic["b3"]
     parameters |= {"v_cm": point["vcm"], "v_lo": point["vlo"]}
-    extra = {"balance_ohm": resistance, "core_tone_ohm": abs(phasors[IF_HZ]) / drive, "b3_low": cubic["b3_low"], "b3_high": cubic["b3_high"],
+    extra = {"g1_dc": g1_dc, "balance_ohm": resistance, "core_tone_ohm": abs(phasors[IF_HZ]) / drive, "b3_low": cubic["b3_low"], "b3_high": cubic["b3_high"],
              "tone_drive_ua": 1e6 * drive}
     return parameters, residuals | extra
 
@@ -442,8 +443,8 @@ FIGURES = [
     ("p1db_dbm", lambda found: found["model"]["p1db_dbm"]),
     ("model_gain_db", lambda found: found["model"]["gain_db"]),
     ("transistor_gain_db", lambda found: found["transistor_gain_db"]),
-    ("gm_rf_ms", lambda found: 1e3 * found["parameters"]["gm_rf"]),
     ("g1_ms", lambda found: 1e3 * found["parameters"]["g1"]),
+    ("g1_dc_ms", lambda found: 1e3 * found["fits"]["g1_dc"]),
     ("g2_ma_v2", lambda found: 1e3 * found["parameters"]["g2"]),
     ("g3_ma_v3", lambda found: 1e3 * found["parameters"]["g3"]),
     ("g5_ma_v5", lambda found: 1e3 * found["parameters"]["g5"]),

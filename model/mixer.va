@@ -9,8 +9,7 @@ module mlm_mixer_model(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, vcm, vlo);
     // TRANSCONDUCTOR
     parameter real g_in = 10m from (0:inf);         // input conductance per side to VCM
     parameter real c_in = 0 from [0:inf);           // input capacitance per side to VCM
-    parameter real gm_rf = 10m from (0:inf);        // differential, at 2.4 GHz
-    parameter real g1 = 10m from (0:inf);           // DC sweep, printed beside gm_rf
+    parameter real g1 = 10m from (0:inf);           // differential, at 2.4 GHz
     parameter real g2 = 0;
     parameter real g3 = 0;
     parameter real g5 = 0;
@@ -57,8 +56,8 @@ module mlm_mixer_model(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, vcm, vlo);
         // fifth-order term turns it round there, and the current limit then acts alone.
         v_rf = V(rfp, rfn);
         v_edge = min(max(v_rf, -v_fit), v_fit);
-        slope = gm_rf + 2 * g2 * v_edge + 3 * g3 * pow(v_edge, 2) + 5 * g5 * pow(v_edge, 4);
-        poly = gm_rf * v_edge + g2 * pow(v_edge, 2) + g3 * pow(v_edge, 3) + g5 * pow(v_edge, 5)
+        slope = g1 + 2 * g2 * v_edge + 3 * g3 * pow(v_edge, 2) + 5 * g5 * pow(v_edge, 4);
+        poly = g1 * v_edge + g2 * pow(v_edge, 2) + g3 * pow(v_edge, 3) + g5 * pow(v_edge, 5)
             + slope * (v_rf - v_edge);
         i_rf = poly / pow(1 + pow(poly / i_limit, 8), 0.125);
 

@@ -125,7 +125,7 @@ def test_input_fit_recovers_a_termination_with_capacitance():
     found = model.input_fit(pins, gm * pins)
     assert found["g_in"] == pytest.approx(conductance, rel=1e-9)
     assert found["c_in"] == pytest.approx(capacitance, rel=1e-9)
-    assert found["gm_rf"] == pytest.approx(gm, rel=1e-9)
+    assert found["g1"] == pytest.approx(gm, rel=1e-9)
 
 
 def cubic_phasors(b3, parameters, first=0.17 * np.exp(0.4j), second=0.15 * np.exp(-1.1j), skew=1.0):
@@ -202,7 +202,7 @@ def test_model_card_refuses_an_unknown_or_missing_value():
     with pytest.raises(ModelError):
         model.model_card({"gm": 1e-3}, design)
     with pytest.raises(ModelError):
-        model.model_card({"gm_rf": math.nan}, design)
+        model.model_card({"g1": math.nan}, design)
 
 
 # MODEL IN NGSPICE
@@ -213,7 +213,7 @@ def test_model_intercept_follows_its_cubic(tmp_path):
     # products and the tones see the same gain.
     model.check_osdi()
     gm, g3 = 20e-3, -50e-3
-    parameters = {"gm_rf": gm, "g1": gm, "g3": g3, "g_in": 20e-3, "c_in": 0.0, "t_max": -222.0, "r_out": 222.0,
+    parameters = {"g1": gm, "g3": g3, "g_in": 20e-3, "c_in": 0.0, "t_max": -222.0, "r_out": 222.0,
                   "c_out": 0.0, "i_limit": 1.0, "v_fit": 1.0, "c_wire": 0.0, "c_couple": 1e-6, "c_gate": 0.0,
                   "c_follower": 0.0}
     card = model.model_card(parameters, model.design_values())
