@@ -244,8 +244,8 @@ simulation that shows it. Figures come from the schematic netlists in
      - model bench at slow_cold and fast_hot
    * - F9
      - The model's IIP3 reads below the transistors' (+4.23 against +6.66 dBm
-       at tt, +2.00 against +5.73 at slow_cold, +6.07 against +6.31 at
-       fast_hot, extracted). Its transconductor comes from a DC sweep with the
+       at tt, +1.98 against +5.73 at slow_cold, +6.20 against +6.31 at
+       fast_hot, extracted core, the datasheet's table run). Its transconductor comes from a DC sweep with the
        drains held, so it lacks the third-order current that MN's drains make
        while A and B swing at twice the LO, which partly cancels the core's.
        The budget's split shows the same shortfall.

@@ -14,7 +14,7 @@ The RF input is terminated on chip in 100 ohm and converted to current by the NM
 
 ## Results
 
-The transconductor and the multiplier are drawn, and every whole-mixer row takes their extracted netlists (capacitance only); the bias and IF buffer blocks are still schematics, so signoff labels the rows "on the schematic". The extracted figures below are from `signoff run signoff/mixer.toml`, as `.ci/run` runs it, on commit e8ef3e5 in a clean clone. The schematic figures are from `signoff sim signoff/mixer.toml mixing twotone --schematic` on the same schematics. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs).
+The transconductor and the multiplier are drawn, and every whole-mixer row takes their extracted netlists (capacitance only); the bias and IF buffer blocks are still schematics, so signoff labels the rows "on the schematic". The extracted figures below are from the datasheet's table run, `signoff sim signoff/mixer.toml mixing twotone noise offset startup model`, on commit e968062, and [doc/datasheet.md](doc/datasheet.md) holds them with its curves. The schematic figures are from `signoff sim signoff/mixer.toml mixing twotone --schematic` on the same schematics. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Limit | Netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -27,7 +27,9 @@ The transconductor and the multiplier are drawn, and every whole-mixer row takes
 | Start-up from the zero state (us) | at most 2 | extracted | 0.67 | 1.21 | 0.35 |
 | DSB noise figure, .noise estimate (dB) | at most 16 | extracted | 13.8 | | |
 | Supply power (mW) | at most 18 | extracted | 8.1 | | |
-| Model agreement (dB) | within 1.5 | | not built | | |
+| Model agreement, model gain less the transistors' (dB) | within 1.5 | model on the extracted core | 0.75 | 0.59 | 0.99 |
+| Model IIP3, reported (dBm) | | model on the extracted core | +4.23 | +1.98 | +6.20 |
+| Model input 1 dB compression, stretch (dBm) | at least -8 | model on the extracted core | -4.98 | -7.16 | -3.76 |
 | MP source-drain voltage, least, own row (mV) | at least 100 | extracted | 216 | 271 | 155 |
 | MN drain margin over its saturation voltage, least, own row (mV) | at least 0 | extracted | 28 | 27 | 39 |
 | MP source-drain voltage less 4 kT/q, least, own row (mV) | at least 0 | extracted | 113 | 190 | 32 |
@@ -35,7 +37,7 @@ The transconductor and the multiplier are drawn, and every whole-mixer row takes
 
 Over a fixed-seed mismatch run of 8 samples at tt (extracted) the gain spans 5.60 to 6.89 dB and the IIP3 +5.74 to +6.82 dBm, against the same limits. At the four crossings of supply and temperature at each corner, and at seven crossings of process, passives, supply and temperature, the least gain is 5.03 dB and the least IIP3 +4.12 dBm ([doc/crossings.md](doc/crossings.md), `make crossings`, extracted).
 
-The IIP3 stretch goal (+10 dBm at tt) is missed. The quad current row is not measured on the drawn multiplier, whose switches are renumbered after extraction, and stays pending with its schematic figure. The error budget, with the intercept split by block at each corner, is in [doc/budget.md](doc/budget.md). What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+The model's gain is 0.6 to 1.0 dB above the transistors' at every corner, and its IIP3 0.1 to 3.8 dB below theirs, because the transconductor's DC sweep holds the drains still and so lacks the third-order current that MN makes while A and B swing at twice the LO. The IIP3 stretch goal (+10 dBm at tt) is missed. The quad current row is not measured on the drawn multiplier, whose switches are renumbered after extraction, and stays pending with its schematic figure. The error budget, with the intercept split by block at each corner, is in [doc/budget.md](doc/budget.md). What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 | Drawn block | Own row | Limit | tt | slow_cold | fast_hot | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|---|---|---|
@@ -43,6 +45,24 @@ The IIP3 stretch goal (+10 dBm at tt) is missed. The quad current row is not mea
 | mlm_multiplier | conversion gain from the driving gates to the outputs (dB) | at least 5.4 | 7.61 | 6.76 | 7.63 | 4323 | 377 |
 
 The block figures are extracted, from `signoff run signoff/transconductor.toml` and `signoff run signoff/multiplier.toml`, which also pass the kit's DRC deck and LVS. The pictures are [doc/layout_transconductor.png](doc/layout_transconductor.png) and [doc/layout_multiplier.png](doc/layout_multiplier.png).
+
+## Model
+
+model/mixer.va is a Verilog-A model of the whole mixer with the pins of mlm_mixer, compiled by OpenVAF into build/model/mixer.osdi in `make build`. It is continuous-time only. The transconductor is a polynomial in the differential pin voltage, g1 v + g2 v^2 + g3 v^3 + g5 v^5, continued along its edge slope beyond the fitted range and softly limited at the largest current of the sweep. The core multiplies that current by its commutation curve, a function of the instantaneous LO pin voltage, into its output resistance and capacitance, and a cubic current across the outputs carries the core's own third-order term. The IF buffer is the coupling network and a follower transconductance.
+
+The model bench (`model` in signoff/mixer.toml, `python3 -m metrolinear.model`) fits the parameters at each corner from runs of the blocks, through the netlists that signoff gives it (the drawn blocks extracted), then runs the model with the stimulus of the mixing and two-tone benches and an input-power sweep from -30 to +10 dBm, and the transistors with the mixing bench's stimulus.
+
+| Parameter | Taken from |
+|---|---|
+| g1, input conductance and capacitance | AC run of the transconductor at 2.4 GHz, drains held at the node A level |
+| g2, g3, g5, current limit | DC sweep of the transconductor over +-0.3 V at the pins, VCM held at its rest level, fitted to ninth order over +-0.2 V |
+| LO termination, commutation curve | DC sweep of the LO pins over at least +-0.7 V with 50 uA of differential DC current drawn from A and B |
+| core output capacitance | AC run of the core without the IF buffer at 100 MHz, LO at balance |
+| core output cubic b3 | transient of the whole mixer with its RF source at rest, LO running, and two differential current tones at A and B of the size that -15 dBm per tone gives |
+| coupling network, follower | design values in model/mixer.va (1.95 pF, 4.2 kohm, 11.5 mS) |
+| VCM and VLO levels | operating point |
+
+The sources and sinks that drive the blocks in these fits are ideal, and no row judges a fit run alone. The gain is judged only as the model against the transistors. A fault in the coupling capacitors (tests/faults/coupling_capacitor.patch) moves the transistors and not the model, and the model_agreement row catches it.
 
 ## Use
 
@@ -63,8 +83,9 @@ The sign-off command `signoff` is a tool that this project needs. It judges the 
 | `make budget` | the error budget at the three corners, on the schematic | doc/budget.md |
 | `make crossings` | each block's shortest bench, and the mixer's gain and intercept, at the crossings of the specification's ranges | doc/crossings.md |
 | `make pictures` | the layout pictures | doc/layout_*.png |
+| `make datasheet` | every bench that a row uses at its corners, the model bench at tt, and the datasheet's curves (signoff/datasheet/datasheet.toml) at tt | doc/datasheet.md, doc/datasheet_*.png |
 
-Other needs: ngspice 45, Magic and KLayout with the IHP SG13G2 kit under `PDK_ROOT`, and Python 3 with the packages in `requirements.txt`.
+Other needs: ngspice 45, OpenVAF, Magic and KLayout with the IHP SG13G2 kit under `PDK_ROOT`, and Python 3 with the packages in `requirements.txt`.
 
 ## Layout of the repository
 
@@ -74,9 +95,10 @@ Other needs: ngspice 45, Magic and KLayout with the IHP SG13G2 kit under `PDK_RO
 | `benches/` | whole-mixer ngspice decks and their post script |
 | `benches/blocks/` | the bias, IF buffer, transconductor and multiplier blocks' own decks |
 | `layout/` | Magic Tcl scripts that draw the transconductor and the multiplier, and the KLayout scripts that finish their GDS and draw their pictures |
-| `metrolinear/` | spectrum and intercept code, the noise-figure formula and the error budget |
-| `signoff/` | the mixer's sign-off configuration with its locked limits, each drawn block's own analog configuration, and the pending list |
-| `doc/` | the design review, the budget, the design notes and the layout pictures (made by `make pictures`) |
+| `model/` | the Verilog-A model of the mixer |
+| `metrolinear/` | spectrum and intercept code, the noise-figure formula, the error budget, the model bench and the datasheet generator |
+| `signoff/` | the mixer's sign-off configuration with its locked limits, each drawn block's own analog configuration, the crossings' and the datasheet's configurations, and the pending list |
+| `doc/` | the datasheet, the design review, the budget, the design notes and the layout pictures (made by `make pictures`) |
 
 ## Ports of mlm_mixer
 

@@ -49,11 +49,9 @@ The benches drive RF from a differential 100 ohm source that rides on VCM, and i
 
 | Run | Command | Netlist |
 |---|---|---|
-| table | `signoff sim signoff/mixer.toml mixing twotone --corner tt --schematic -j 2 --out build/signoff/datasheet_table` | schematic |
-| model | `signoff sim signoff/mixer.toml model --corner tt --schematic --out build/signoff/datasheet_model` | schematic, then the Verilog-A model |
-| curves | `signoff sim signoff/datasheet/datasheet.toml curves --corner tt --schematic --out build/signoff/datasheet_curves` | schematic |
-
-Note that some runs above are on the schematic. Their figures are not sign-off figures, because the specification takes every figure after extraction.
+| table | `signoff sim signoff/mixer.toml mixing twotone noise offset startup model -j 6 --out build/signoff/datasheet_table` | extracted core |
+| model | `signoff sim signoff/mixer.toml model --corner tt --out build/signoff/datasheet_model` | extracted core, then the Verilog-A model |
+| curves | `signoff sim signoff/datasheet/datasheet.toml curves --corner tt --out build/signoff/datasheet_curves` | extracted core |
 
 ## Specification
 
@@ -61,24 +59,24 @@ Every value below comes from the table run. Source and status are as signoff's t
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
-| `function_tt` | at least 4 | dB | 6.53 |  |  | schematic | met on the schematic |
-| `conv_gain` | at least 4 | dB | 6.53 |  |  | schematic | met on the schematic |
-| `iip3` | at least 3 | dBm | 6.99 |  |  | schematic | met on the schematic |
-| `iip3_stretch` | at least 10, stretch | dBm | 6.99 |  |  | schematic | missed on the schematic (stretch) |
-| `if_offset` | -30 to 30 | mV |  |  |  |  | not in this table run |
-| `startup` | at most 2 | us |  |  |  |  | not in this table run |
-| `startup_zero` | at most 2 | us |  |  |  |  | not in this table run |
-| `nf_dsb` | at most 16 | dB |  |  |  |  | not in this table run |
-| `power` | at most 18 | mW | 8.13 |  |  | schematic | met on the schematic |
-| `model_agreement` | at most 1.5 | dB |  |  |  |  | not in this table run, pending |
-| `model_iip3` | reported | dBm |  |  |  |  | not in this table run |
-| `model_p1db` | at least -8, stretch | dBm |  |  |  |  | not in this table run |
-| `mp_headroom` | at least 100 | mV | 200 |  |  | schematic | met on the schematic |
-| `mn_saturation` | at least 0 | mV | 26.5 |  |  | schematic | met on the schematic |
-| `mp_saturation` | at least 0 | mV | 96.4 |  |  | schematic | met on the schematic |
+| `function_tt` | at least 4 | dB | 6.25 |  |  | extracted core | met on the schematic |
+| `conv_gain` | at least 4 | dB | 6.25 | 6.81 | 5.78 | extracted core | met on the schematic |
+| `iip3` | at least 3 | dBm | 6.66 | 5.73 | 6.31 | extracted core | met on the schematic |
+| `iip3_stretch` | at least 10, stretch | dBm | 6.66 |  |  | extracted core | missed on the schematic (stretch) |
+| `if_offset` | -30 to 30 | mV | -1.57 to 1.27 (3sigma of 24 samples) |  |  | extracted core | met on the schematic |
+| `startup` | at most 2 | us | 1.08 | 1.27 | 0.962 | extracted core | met on the schematic |
+| `startup_zero` | at most 2 | us | 0.673 | 1.21 | 0.347 | extracted core | met on the schematic |
+| `nf_dsb` | at most 16 | dB | 13.8 |  |  | extracted core | met on the schematic |
+| `power` | at most 18 | mW | 8.11 |  |  | extracted core | met on the schematic |
+| `model_agreement` | at most 1.5 | dB | 0.754 | 0.591 | 0.995 | model (fitted on the extracted core) | met on the schematic |
+| `model_iip3` | reported | dBm | 4.23 | 1.98 | 6.20 | model (fitted on the extracted core) | measured on the schematic (stretch) |
+| `model_p1db` | at least -8, stretch | dBm | -4.98 | -7.16 | -3.76 | model (fitted on the extracted core) | met on the schematic (stretch) |
+| `mp_headroom` | at least 100 | mV | 216 | 271 | 155 | extracted core | met on the schematic |
+| `mn_saturation` | at least 0 | mV | 28.4 | 26.6 | 39.1 | extracted core | met on the schematic |
+| `mp_saturation` | at least 0 | mV | 113 | 190 | 31.5 | extracted core | met on the schematic |
 | `quad_current` | at least 0.2 |  |  |  |  |  | not measured, pending |
-| `conv_gain_mismatch` | at least 4 | dB | 6.09 to 6.91 (8 samples) |  |  | schematic | met on the schematic |
-| `iip3_mismatch` | at least 3 | dBm | 6.51 to 7.27 (8 samples) |  |  | schematic | met on the schematic |
+| `conv_gain_mismatch` | at least 4 | dB | 5.59 to 6.89 (8 samples) |  |  | extracted core | met on the schematic |
+| `iip3_mismatch` | at least 3 | dBm | 5.74 to 6.82 (8 samples) |  |  | extracted core | met on the schematic |
 
 What each row measures:
 
@@ -105,66 +103,59 @@ What each row measures:
 
 Binding rows that are missed, not measured or pending:
 
-- `model_agreement`, not in this table run, pending
 - `quad_current`, not measured, pending
 
 Stretch rows that are missed, not measured or pending:
 
 - `iip3_stretch`, missed on the schematic (stretch)
 
-The table run left out the benches of these rows: `if_offset`, `startup`, `startup_zero`, `nf_dsb`, `model_agreement`, `model_iip3`, `model_p1db`.
-
 signoff/pending lists:
 
-- `mixer:spec:model_agreement`: the Verilog-A model and its command bench are not built yet
-- `model`: Verilog-A model (OpenVAF) and its command bench, taking coefficients from block runs at each corner
-- `fault_coupling`: planted fault in the IF coupling capacitor, to be caught by model_agreement (needs the model)
-- `datasheet`: datasheet with the main curves
 - `mixer:spec:quad_current`: not measured on the drawn multiplier, whose switches are renumbered after extraction, so twotone prints no quad_min_ratio. On the schematic (make budget) it reads 0.18 at tt, 0.056 at slow_cold and 0.32 at fast_hot against 0.2: MN itself nears cut-off at the two-tone peaks at slow_cold. Three attempts, best 0.08 at slow_cold, are in doc/notes/quad_current_slow_cold.md
 
 ## Curves
 
 ### Conversion gain against RF frequency
 
-From the curves run (transistors, schematic, corner tt). One tone of -30 dBm with the LO 100 MHz below it, so the IF stays at 100 MHz, read over 55 to 95 ns as in the mixing bench.
+From the curves run (transistors, extracted core, corner tt). One tone of -30 dBm with the LO 100 MHz below it, so the IF stays at 100 MHz, read over 55 to 95 ns as in the mixing bench.
 
 | RF (GHz) | LO (GHz) | Gain (dB) |
 |---|---|---|
-| 2.2 | 2.1 | 6.58 |
-| 2.3 | 2.2 | 6.56 |
-| 2.4 | 2.3 | 6.53 |
-| 2.5 | 2.4 | 6.51 |
-| 2.6 | 2.5 | 6.48 |
+| 2.2 | 2.1 | 6.34 |
+| 2.3 | 2.2 | 6.29 |
+| 2.4 | 2.3 | 6.25 |
+| 2.5 | 2.4 | 6.21 |
+| 2.6 | 2.5 | 6.17 |
 
 ![Conversion gain against RF frequency](datasheet_gain.png)
 
 ### Two-tone products
 
-Points from the curves run (transistors, schematic, corner tt), with the twotone bench's stimulus (2.400 and 2.425 GHz) at each level. Lines from the Verilog-A model, rerun by this generator from the parameters of the model run at tt (fitted on the schematic). The figure shows the side whose product gives the lower intercept at -15 dBm, and the dashed lines of slope 1 and 3 pass through the transistor points at -15 dBm and meet at the intercept. Tone levels are the differential IF amplitude in dBV peak. The twotone bench also holds a one-finger copy of MN on each RF pin to read its saturation voltage, which this run leaves out, so the intercept at -15 dBm can differ from the `iip3` row by a few hundredths of a dB.
+Points from the curves run (transistors, extracted core, corner tt), with the twotone bench's stimulus (2.400 and 2.425 GHz) at each level. Lines from the Verilog-A model, rerun by this generator from the parameters of the model run at tt (fitted on the extracted core). The figure shows the side whose product gives the lower intercept at -15 dBm, and the dashed lines of slope 1 and 3 pass through the transistor points at -15 dBm and meet at the intercept. Tone levels are the differential IF amplitude in dBV peak. The twotone bench also holds a one-finger copy of MN on each RF pin to read its saturation voltage, which this run leaves out, so the intercept at -15 dBm can differ from the `iip3` row by a few hundredths of a dB.
 
 | Input per tone (dBm) | 100 MHz (dBV) | 75 MHz (dBV) | 125 MHz (dBV) | 150 MHz (dBV) | IIP3 (dBm) |
 |---|---|---|---|---|---|
-| -25 | -25.6 | -92.4 | -25.7 | -91.0 | +7.66 |
-| -20 | -20.6 | -76.9 | -20.7 | -75.5 | +7.39 |
-| -15 | -15.7 | -61.1 | -15.8 | -59.8 | +7.00 |
-| -10 | -11.2 | -43.3 | -11.2 | -42.6 | +5.68 |
-| -5 | -8.55 | -25.3 | -8.65 | -25.1 | +3.24 |
+| -25 | -25.9 | -91.4 | -26.0 | -89.9 | +6.95 |
+| -20 | -20.9 | -76.3 | -21.0 | -74.8 | +6.91 |
+| -15 | -16.0 | -60.7 | -16.1 | -59.4 | +6.65 |
+| -10 | -11.5 | -43.6 | -11.6 | -42.9 | +5.64 |
+| -5 | -8.76 | -25.8 | -8.89 | -25.7 | +3.38 |
 
-At -15 dBm per tone the transistors give an IIP3 of +7.00 dBm and the model +5.53 dBm.
+At -15 dBm per tone the transistors give an IIP3 of +6.65 dBm and the model +4.23 dBm.
 
 ![Two-tone fundamental and third-order product against input power](datasheet_two_tone.png)
 
 ### Compression
 
-From the model run at tt (Verilog-A model fitted on the schematic), one tone swept from -30 to 10 dBm. The input 1 dB compression point is -3.97 dBm. The single point is the transistors' gain of the same run, 6.53 dB at -30 dBm.
+From the model run at tt (Verilog-A model fitted on the extracted core), one tone swept from -30 to 10 dBm. The input 1 dB compression point is -4.98 dBm. The single point is the transistors' gain of the same run, 6.25 dB at -30 dBm.
 
 ![Model conversion gain against input power](datasheet_compression.png)
 
 ### Noise
 
-The table run holds no noise figure at tt (row `nf_dsb`).
+The noise bench gives a double-sideband noise figure of 13.8 dB at tt (extracted core, row `nf_dsb` of the table run), estimated from .noise with the switches held at balance.
 
-The curve is the differential IF output noise density with the LO held at balance, from one .noise run of the curves run (transistors, schematic, corner tt). It reads 6.25 nV/rtHz at 100 MHz. Like the noise figure it is an estimate, because ngspice has no periodic noise analysis.
+The curve is the differential IF output noise density with the LO held at balance, from one .noise run of the curves run (transistors, extracted core, corner tt). It reads 6.23 nV/rtHz at 100 MHz. Like the noise figure it is an estimate, because ngspice has no periodic noise analysis.
 
 ![IF output noise density at balance](datasheet_noise.png)
 
