@@ -94,9 +94,12 @@ simulation that shows it. Figures come from the schematic netlists in
        blocks are included.
      - costs margin
      - With both core blocks extracted, one finger per device, a two-tone
-       run takes about 3 minutes instead of 30 s. The whole CI run took
-       1376 s on 8 cores in a clean clone, so the supply and temperature
-       crossings moved to ``make crossings``. The model will need room.
+       run takes about 3 minutes instead of 30 s, so the supply and
+       temperature crossings moved to ``make crossings``. With the model
+       bench (about 5 minutes per corner) and its coupling fault, the whole
+       CI run took 1900 s on 8 cores in a clean clone of commit 17fb4d0,
+       a little over the 30-minute aim. The fault alone adds about 320 s,
+       because it reruns the model bench at every corner.
      - ``.ci/run`` wall time
    * - S1
      - The noise formula divides the output term by the pin-referred gain,

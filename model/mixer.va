@@ -79,8 +79,5 @@ module mlm_mixer_model(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, vcm, vlo);
         I(gn, vss) <+ V(gn, vss) / r_gate + c_gate * ddt(V(gn, vss));
         I(ifp, vss) <+ gm_follower * (V(ifp, vss) - V(gp, vss) - v_if) + c_follower * ddt(V(ifp, vss));
         I(ifn, vss) <+ gm_follower * (V(ifn, vss) - V(gn, vss) - v_if) + c_follower * ddt(V(ifn, vss));
-
-        // SUPPLY
-        I(vdd, vss) <+ 0;
     end
 endmodule
