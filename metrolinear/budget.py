@@ -395,6 +395,17 @@ class Stimulus:
             raise BudgetError(f"{self.path}: .param {label} is set {len(hits)} times")
         return spice_number(hits[0])
 
+    def params_at(self, pin_dbm):
+        """The deck's .param lines with pin_dbm set to another level, which the deck must set exactly once."""
+        lines, count = [], 0
+        for line in self.params:
+            line, found = re.subn(r"\bpin_dbm\s*=\s*[^\s}]+", f"pin_dbm={pin_dbm:g}", line)
+            lines.append(line)
+            count += found
+        if count != 1:
+            raise BudgetError(f"{self.path}: pin_dbm is set {count} times")
+        return lines
+
     def dut(self, cell=None):
         lines = self.sections["DUT"]
         if len(lines) != 1:

@@ -60,18 +60,6 @@ def retuned(lines, old, new):
     return moved
 
 
-def at_level(params, dbm):
-    """The deck's .param lines with pin_dbm set to dbm, which must be set exactly once."""
-    lines, count = [], 0
-    for line in params:
-        line, found = re.subn(r"\bpin_dbm\s*=\s*[^\s}]+", f"pin_dbm={dbm:g}", line)
-        lines.append(line)
-        count += found
-    if count != 1:
-        raise DatasheetError(f"pin_dbm is set {count} times in {params}")
-    return lines
-
-
 def body(stimulus, params=None, sections=None):
     sections = stimulus.sections | (sections or {})
     chosen = ("SUPPLY", "LO", "RF", "DUT", "IF LOAD")
@@ -127,7 +115,7 @@ def level_sweep(corner):
     for level in TONE_DBM:
         label = f"twotone_{level:+.0f}".replace("+", "p").replace("-", "m")
         title = f"Datasheet: whole mixer, two tones at {level:g} dBm each, LO running"
-        found = record(corner, label, title, body(stimulus, at_level(stimulus.params, level)), ["v(ifp)", "v(ifn)"])
+        found = record(corner, label, title, body(stimulus, stimulus.params_at(level)), ["v(ifp)", "v(ifn)"])
         output = spectrum.differential(found, *spectrum.IF_PAIR)
         points.append(tones(spectrum.two_tone_intercept(found["time"], output, level, START, LENGTH)))
     return {"pin_dbm": TONE_DBM, **joined(points)}

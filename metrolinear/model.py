@@ -360,7 +360,7 @@ def read_table(path, scale):
 # MODEL RUNS
 
 def model_deck(title, stimulus, card, vdd, pin_dbm, sections, record):
-    params = [re.sub(r"\bpin_dbm\s*=\s*[^\s}]+", f"pin_dbm={pin_dbm:g}", line) for line in stimulus.params]
+    params = stimulus.params_at(pin_dbm)
     dut = stimulus.dut().split()
     instance = " ".join(["NDUT", *dut[1:-1], "mlm_model"])
     lines = [title, f".param vdd={vdd:g}", *params]

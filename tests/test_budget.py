@@ -605,3 +605,13 @@ def test_drive_injects_the_short_circuit_current():
     assert gm == pytest.approx(14e-3)
     with pytest.raises(BudgetError):
         budget.drive_transconductance({"short_circuit": 0.0, "pin_ratio": 0.49})
+
+
+def test_stimulus_level_is_set_once():
+    stimulus = budget.twotone_stimulus()
+    found = stimulus.params_at(-5.0)
+    assert [line for line in found if "pin_dbm=" in line.replace(" ", "")] == [".param pin_dbm=-5"]
+    assert [line for line in found if "vrf" in line] == [line for line in stimulus.params if "vrf" in line]
+    stimulus.params = [".param vrf=0.1"]
+    with pytest.raises(BudgetError):
+        stimulus.params_at(-5.0)

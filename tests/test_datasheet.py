@@ -148,13 +148,6 @@ def test_retuned_without_the_tone_fails():
         datasheet.retuned(["VRFP rfp_src vcm sin(0 {vrf} 2.4G)"], 2.3e9, 2.1e9)
 
 
-def test_level_is_set_once():
-    params = [".param pin_dbm=-15", ".param vrf={sqrt(8*100*1e-3*10**(pin_dbm/10))/2}"]
-    assert datasheet.at_level(params, -5.0) == [".param pin_dbm=-5", params[1]]
-    with pytest.raises(DatasheetError):
-        datasheet.at_level([".param vrf=0.1"], -5.0)
-
-
 # INTERCEPT LINES
 
 def cubic_tones(pin_dbm, g1, g3):
