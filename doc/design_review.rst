@@ -243,7 +243,9 @@ simulation that shows it. Figures come from the schematic netlists in
      - blocks model_agreement
      - Fixed. Each half of the sweep starts at balance, and the source reaches
        0.75 V per side. The LO termination is read from the same sweep, which
-       moved the fast_hot gain error by 0.14 dB.
+       took the fast_hot gain error from 1.13 to 0.99 dB (model bench at
+       fast_hot before the change, and the datasheet's table run after it,
+       both on the extracted core).
      - model bench at slow_cold and fast_hot
    * - F9
      - The model's IIP3 reads below the transistors' (+4.23 against +6.66 dBm
@@ -261,6 +263,7 @@ simulation that shows it. Figures come from the schematic netlists in
        transistors 7 dB of gain, which the model, holding the design value,
        does not follow.
      - planted fault
-     - Caught by model_agreement (7.5 dB of gain error at tt on the
-       schematic).
+     - Caught by model_agreement, with 6.8 to 9.0 dB of gain error over the
+       three corners (faults check of ``signoff run signoff/mixer.toml`` in
+       CI, extracted core).
      - fault coupling_capacitor

@@ -35,7 +35,7 @@ The transconductor and the multiplier are drawn, and every whole-mixer row takes
 | MP source-drain voltage less 4 kT/q, least, own row (mV) | at least 0 | extracted | 113 | 190 | 32 |
 | Quad current over its mean, least, own row | at least 0.2 | schematic, `make budget` | 0.18 | 0.056 | 0.32 |
 
-Over a fixed-seed mismatch run of 8 samples at tt (extracted) the gain spans 5.60 to 6.89 dB and the IIP3 +5.74 to +6.82 dBm, against the same limits. At the four crossings of supply and temperature at each corner, and at seven crossings of process, passives, supply and temperature, the least gain is 5.03 dB and the least IIP3 +4.12 dBm ([doc/crossings.md](doc/crossings.md), `make crossings`, extracted).
+In the same run, a fixed-seed mismatch run of 8 samples at tt (extracted) gives a gain from 5.60 to 6.89 dB and an IIP3 from +5.74 to +6.82 dBm, against the same limits. At the four crossings of supply and temperature at each corner, and at seven crossings of process, passives, supply and temperature, the least gain is 5.03 dB and the least IIP3 +4.12 dBm ([doc/crossings.md](doc/crossings.md), `make crossings`, extracted).
 
 The model's gain is 0.6 to 1.0 dB above the transistors' at every corner, and its IIP3 0.1 to 3.8 dB below theirs, because the transconductor's DC sweep holds the drains still and so lacks the third-order current that MN makes while A and B swing at twice the LO. The IIP3 stretch goal (+10 dBm at tt) is missed. The quad current row is not measured on the drawn multiplier, whose switches are renumbered after extraction, and stays pending with its schematic figure. The error budget, with the intercept split by block at each corner, is in [doc/budget.md](doc/budget.md). What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
