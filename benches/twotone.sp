@@ -24,8 +24,31 @@ VRFN2 rfn_mid vcm sin(0 {-vrf} 2.425G)
 RRFP rfp_src rfp 50
 RRFN rfn_src rfn 50
 
+* BENCH COPY OF THE TOP
+* mlm_mixer with 0 V sources between the transconductor and the multiplier. Inside the drawn
+* blocks the devices are renumbered after extraction, but IA and IB are nets of the top, so
+* these sources read the current that the multiplier's A and B ports pass: the quad's, the
+* follower's and that of the port's own capacitance.
+.subckt mlm_mixer_probed VDD VSS RFP RFN LOP LON IFP IFN VCM VLO
+XGM RFP RFN IA IB VCM VPG VDD VSS mlm_transconductor
+VQA QA IA 0
+VQB QB IB 0
+XCORE QA QB LOP LON OUTP OUTN VFOL VBP VDD VSS mlm_multiplier
+XBUF OUTP OUTN IFP IFN VBG VBN VDD VSS mlm_if_buffer
+XBIAS VDD VSS VCM VPG VLO VFOL VBP VBG VBN mlm_bias
+XWCM VCM VSS cparasitic c=30f
+XWLO VLO VSS cparasitic c=30f
+XWPG VPG VSS cparasitic c=15f
+XWBP VBP VSS cparasitic c=15f
+XWFL VFOL VSS cparasitic c=15f
+XWBG VBG VSS cparasitic c=15f
+XWBN VBN VSS cparasitic c=15f
+XWOP OUTP VSS cparasitic c=20f
+XWON OUTN VSS cparasitic c=20f
+.ends mlm_mixer_probed
+
 * DUT
-XDUT vdd 0 rfp rfn lop lon ifp ifn vcm vlo mlm_mixer
+XDUT vdd 0 rfp rfn lop lon ifp ifn vcm vlo mlm_mixer_probed
 
 * IF LOAD
 RLP ifp 0 5k
@@ -41,9 +64,8 @@ XMNSN mnsn_d rfn 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 VMNSP mnsp_d 0 dc 0.35
 VMNSN mnsn_d 0 dc 0.35
 
-* The quad current is not probed here: the drawn multiplier's switches are renumbered
-* after extraction. The budget reads it on the schematic.
 .save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.xgm.sp) v(xdut.xgm.sn) v(xdut.ia) v(xdut.ib)
+.save i(v.xdut.vqa) i(v.xdut.vqb)
 .save @n.xmnsp.nsg13_lv_nmos[vdss] @n.xmnsn.nsg13_lv_nmos[vdss]
 
 .control
@@ -61,6 +83,16 @@ meas tran mpn_vsd_min min mpn_vsd from=55n to=95n
 let mp_vsd_min = (mpp_vsd_min lt mpn_vsd_min) ? mpp_vsd_min : mpn_vsd_min
 let mp_vsd_min_mv = 1e3 * mp_vsd_min
 print mp_vsd_min_mv
+
+* QUAD CURRENT
+meas tran qa_min min i(v.xdut.vqa) from=55n to=95n
+meas tran qa_mean avg i(v.xdut.vqa) from=55n to=95n
+meas tran qb_min min i(v.xdut.vqb) from=55n to=95n
+meas tran qb_mean avg i(v.xdut.vqb) from=55n to=95n
+let qa_ratio = qa_min / qa_mean
+let qb_ratio = qb_min / qb_mean
+let quad_min_ratio = (qa_ratio lt qb_ratio) ? qa_ratio : qb_ratio
+print quad_min_ratio
 
 * MN+ drains into IA and MN- into IB.
 let mnp_margin = v(xdut.ia) - @n.xmnsp.nsg13_lv_nmos[vdss]
