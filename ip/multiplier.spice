@@ -1,9 +1,9 @@
 .subckt mlm_multiplier IA IB LOP LON OUTP OUTN VFOL VBP VDD VSS
 
 * LO TERMINATION
-* 100 ohm across the pins matches the LO source and halves its swing at the gates, which
-* keeps nodes A and B within the window that MN and the switches both need.
-XRLO LOP LON VSS rppd w=4u l=1.25u b=0
+* Across the pins it sets the LO swing at the gates, which keeps nodes A and B within the
+* window that MN and the switches both need.
+XRLO LOP LON VSS rppd w=4u l=2.5u b=0 ; 200 ohm, keeps two thirds of the LO swing at the gates
 
 * LO QUAD
 * Wide enough for moderate inversion, so the switches stay hard with the halved LO and
@@ -21,15 +21,15 @@ XMFB VDD VFOL IB VSS sg13_lv_nmos w=4u l=0.13u ng=2
 * The whole MN current flows through the quad, and these sources take the part that the
 * loads cannot, so the quad current stays high while the outputs sit high enough for the
 * switches to stay saturated at the LO peaks.
-XMOP OUTP VBP VDD VDD sg13_lv_pmos w=300u l=0.5u ng=30 ; about 0.8 mA, wide for a low saturation voltage at the output crest
-XMON OUTN VBP VDD VDD sg13_lv_pmos w=300u l=0.5u ng=30
+XMOP OUTP VBP VDD VDD sg13_lv_pmos w=900u l=0.5u ng=90 ; about 0.8 mA, three times wider for saturation margin at the output crest
+XMON OUTN VBP VDD VDD sg13_lv_pmos w=900u l=0.5u ng=90
 
 * LOADS
 XR0P VDD OUTP VSS rppd w=2u l=1.67u b=0 ; 250 ohm
 XR0N VDD OUTN VSS rppd w=2u l=1.67u b=0
 
 * OUTPUT FILTER
-XCOP OUTP VSS cap_cmim w=25.8u l=25.8u ; 1 pF, takes the 4.6 GHz ripple off the output troughs
-XCON OUTN VSS cap_cmim w=25.8u l=25.8u
+XCOP OUTP VSS cap_cmim w=36u l=36u ; 2 pF, takes the 4.6 GHz ripple off the output troughs
+XCON OUTN VSS cap_cmim w=36u l=36u
 
 .ends mlm_multiplier

@@ -13,16 +13,15 @@ XMNN IB RFN VSS VSS sg13_lv_nmos w=96u l=0.13u ng=24
 * The drains cross over: MP on the RFP side sources into IB while MN on the
 * RFP side sinks from IA, so their first-order currents add in IA - IB and
 * their third-order currents, of opposite sign, subtract.
-XRP RFP SP VSS rppd w=1u l=8u b=0 ; 2.1 kohm, degeneration that sets how much g2 feeds back into g3
-XRN RFN SN VSS rppd w=1u l=8u b=0
+XRP RFP SP VSS rppd w=1u l=20u b=0 ; 5.2 kohm, sized on the whole mixer so MP pre-distorts the core's compression
+XRN RFN SN VSS rppd w=1u l=20u b=0
 XMPP IB VPG SP VDD sg13_lv_pmos w=96u l=0.13u ng=24 ; weak inversion at about 8 uA, wide so that I stays well below its specific current
 XMPN IA VPG SN VDD sg13_lv_pmos w=96u l=0.13u ng=24
 
 * BRANCH LIFT
-* About 50 uA from the supply lifts SP and SN 0.1 V above VCM, so MP keeps 4 kT/q of
-* source-drain voltage when node A peaks at fast_hot. The current returns through the
+* A current from the supply lifts SP and SN above VCM. The current returns through the
 * termination, and mlm_bias sinks the same amount from VCM.
-XRLP VDD SP VSS rppd w=1u l=43.5u b=0 ; 11.4 kohm
-XRLN VDD SN VSS rppd w=1u l=43.5u b=0
+XRLP VDD SP VSS rppd w=1u l=30u b=0 ; 7.9 kohm, keeps MP's source-drain voltage over 4 kT/q at ff, 1.08 V, 85 C
+XRLN VDD SN VSS rppd w=1u l=30u b=0
 
 .ends mlm_transconductor

@@ -2,11 +2,11 @@
 # A device is drawn as equal units, one unit per pattern letter. Units keep the
 # generator's own contacts, and the rows are joined on Metal3 lanes and Metal4 trunks.
 set quad_unit     {w 4 l 0.2 nf 8}     ;# XM1..XM4, 128u/0.2u ng=32, four units each
-set source_unit   {w 10 l 0.5 nf 15}   ;# XMOP, XMON, 300u/0.5u ng=30, two units each
+set source_unit   {w 10 l 0.5 nf 15}   ;# XMOP, XMON, 900u/0.5u ng=90, six units each
 set follower_unit {w 2 l 0.13 nf 1}    ;# XMFA, XMFB, 4u/0.13u ng=2, two units each
 set load_unit     {w 1 l 1.67}         ;# XR0P, XR0N, 2u/1.67u, two 1u strips in parallel each
-set termination   {w 4 l 1.25}         ;# XRLO, 100 ohm
-set filter_unit   {w 25.8 l 25.8}      ;# XCOP, XCON, 1 pF
+set termination   {w 4 l 2.5}          ;# XRLO, 200 ohm
+set filter_unit   {w 36 l 36}          ;# XCOP, XCON, 2 pF
 
 # PATTERNS
 # Unit nets are {even strips, odd strips, gate}. The odd strips are the inner ones, so
@@ -14,7 +14,7 @@ set filter_unit   {w 25.8 l 25.8}      ;# XCOP, XCON, 1 pF
 set quad_top      {1 2 2 1 2 1 1 2}
 set quad_bottom   {4 3 3 4 3 4 4 3}
 set quad_nets     {1 {OUTP IA LOP} 2 {OUTN IA LON} 3 {OUTP IB LON} 4 {OUTN IB LOP}}
-set sources       {P N N P}
+set source_rows   {{P N N P} {N P P N} {P N N P}}
 set source_nets   {P {VDD OUTP VBP} N {VDD OUTN VBP}}
 set followers     {A B B A}
 set follower_nets {A {VDD IA VFOL} B {VDD IB VFOL}}
@@ -24,6 +24,7 @@ set load_nets     {D VDD P OUTP N OUTN}
 # SPACING
 set unit_gap 0.3
 set row_gap 0.5
+set source_gap 1.4   ;# between source rows, with a well tie in the middle
 set lane_width 0.3
 set lane_pitch 0.7
 set reach 0.65       ;# gate or resistor pad to its nearest channel lane
@@ -36,7 +37,7 @@ set trunk_x {IA -1.0 IB 1.0 VDD 0}   ;# IA and IB near the middle, where all the
 set quad_lanes {OUTP 1.5 OUTN 1.5}                 ;# 1.45 mA per switch
 set quad_pitch 1.6
 set node_strap 3.0                                 ;# IA and IB on M5 at the port, 2.9 mA
-set source_lanes {OUTP 1.5 VDD 1.5 OUTN 1.5}       ;# 1.4 mA per output source
+set source_lanes {OUTP 1.5 VDD 1.5 OUTN 1.5}       ;# 1.4 mA per output source, a third in each row
 set source_pitch 2.0
 set out_lane 1.6                                   ;# 1.5 mA per load
 set rail_width 3.2                                 ;# VDD, 5.8 mA on M3 and again on M4
@@ -304,17 +305,47 @@ stub $rlo_x [expr {$rlo_y + $rlo_pad}] [dict get $lo LOP] $half
 stub $rlo_x [expr {$rlo_y - $rlo_pad}] [dict get $lo LON] $half
 
 # FOLLOWERS AND SOURCES
-# Their gates face one channel, with VBP on the lane next to the sources.
+# Their gates face one channel, with VBP on the lane next to the sources. The source rows
+# stand one above the other, and each row's gates meet the top gate pads of the row below.
+# An n-well tie between two rows keeps every PMOS within 20 um of a tie (LU.a). It stays on
+# Metal1 under the gate stubs, and is stacked up to the VDD trunk on the axis, where no
+# stub runs.
 set y [expr {[lindex [dict get $q1 box] 3] + $row_gap}]
 set fol [mos_row fol sg13_lv_nmos $follower_unit $followers $follower_nets {IA VDD IB} $y]
 set bias_y [expr {[dict get $fol top] + $reach + $lane_pitch}]
 set y [expr {$bias_y + $reach - $pad_inset}]
-set src [mos_row src sg13_lv_pmos $source_unit $sources $source_nets {OUTP VDD OUTN} $y \
-    $source_pitch $source_lanes]
+set src_rows {}
+foreach pattern $source_rows {
+    set row [mos_row src[llength $src_rows] sg13_lv_pmos $source_unit $pattern $source_nets \
+        {OUTP VDD OUTN} $y $source_pitch $source_lanes]
+    if {[llength $src_rows] > 0} {
+        set below [lindex $src_rows end]
+        foreach gate [dict get $row gates] {
+            set x [lindex $gate 1]
+            rect m2 [expr {$x - 0.1}] [dict get $below top] [expr {$x + 0.1}] [dict get $row bottom]
+        }
+        lassign [dict get $below box] tx1 - tx2 ty
+        set ty [expr {$ty + $source_gap / 2.0}]
+        set tx1 [expr {$tx1 + 0.4}]
+        set tx2 [expr {$tx2 - 0.4}]
+        rect nsc $tx1 [expr {$ty - 0.08}] $tx2 [expr {$ty + 0.08}]
+        rect nsd [expr {$tx1 - 0.07}] [expr {$ty - 0.15}] [expr {$tx2 + 0.07}] [expr {$ty + 0.15}]
+        rect m1 [expr {$tx1 - 0.05}] [expr {$ty - 0.15}] [expr {$tx2 + 0.05}] [expr {$ty + 0.15}]
+        foreach layer {via1 via2 via3} {
+            rect $layer -0.5 [expr {$ty - 0.1}] 0.5 [expr {$ty + 0.1}]
+        }
+        rect m2 -0.55 [expr {$ty - 0.15}] 0.55 [expr {$ty + 0.15}]
+        rect m3 -0.55 [expr {$ty - 0.15}] 0.55 [expr {$ty + 0.15}]
+    }
+    lappend src_rows $row
+    set y [expr {[lindex [dict get $row box] 3] + $source_gap}]
+}
+set src [lindex $src_rows 0]
 set bias [channel $bias_y {VBP VFOL} $port_left [lindex [dict get $src box] 2]]
 gate_stubs $fol top $bias
 gate_stubs $src bottom $bias
-lassign [dict get $src box] sx1 sy1 sx2 sy2
+lassign [dict get $src box] sx1 sy1
+lassign [dict get [lindex $src_rows end] box] - - sx2 sy2
 
 # N-WELL TIE
 # A stacked rail up to Metal3, which the VDD trunk meets.
@@ -365,14 +396,17 @@ via via3 0 $rail_y [expr {$rail_x - 0.3}] 0.555
 # OUTPUT FILTER
 # The bottom plates are joined on the axis into one VSS plate, with the top plates
 # kept the TopMetal1 space apart. Each top plate comes down to its output trunk through
-# a TopMetal1 tab and a landing below the plates.
+# a TopMetal1 tab and a landing below the plates. Magic's generator clips a plate side to
+# 30 um, a limit of its own that the kit's PCell (up to 8 pF) does not have, so it is
+# raised to the drawn size.
 set land_y [expr {$rail_y + $rail_width / 2.0 + 1.0}]
 set plate_half [expr {[dict get $filter_unit w] / 2.0 + 0.6}]
 set plate_y [expr {$land_y + 0.5 + $plate_gap + $plate_half}]
 rect m5 -0.5 [expr {$plate_y - $plate_half}] 0.5 [expr {$plate_y + $plate_half}]
 set trunk_ends {}
 foreach {net side} {OUTP -1 OUTN 1} {
-    centred cap_cmim c_$net [expr {$side * ($plate_half + 0.1)}] $plate_y {*}$filter_unit
+    centred cap_cmim c_$net [expr {$side * ($plate_half + 0.1)}] $plate_y {*}$filter_unit \
+        wmax [dict get $filter_unit w] lmax [dict get $filter_unit l]
     set x [dict get $trunk_x $net]
     rect m5 [expr {$x - 0.5}] [expr {$land_y - 0.5}] [expr {$x + 0.5}] [expr {$land_y + 0.5}]
     via via4 $x $land_y

@@ -8,9 +8,9 @@ set mp_ng 24
 set rt_w 8.0           ;# XRTP, XRTN, 50 ohm termination
 set rt_l 1.27
 set rb_w 1.0           ;# XRP, XRN, branch resistor R
-set rb_l 8.0
+set rb_l 20.0
 set rl_w 1.0           ;# XRLP, XRLN, branch lift, drawn as two strips each
-set rl_l 43.5
+set rl_l 30.0
 
 # DC WIDTHS (um)
 set node_bus 1.5       ;# IA and IB on Metal4, doubled on Metal5 where they carry 2.9 mA
