@@ -8,14 +8,14 @@ VDD vdd 0 {vdd}
 * REFERENCE
 * A diode like the bias block's XMBR sets the output sources, and its gate also feeds the
 * replica currents below, so every stand-in follows one resistor over the corners.
-XMBR vbp vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 ; one output source finger
-XRBP vbp 0 0 rppd w=1u l=94u b=0 ; about 27 uA at tt, so the sources carry about 0.8 mA
+XMBR vbp vbp vdd vdd sg13_lv_pmos w=30u l=0.5u ng=3 ; three output source fingers, so the sources carry 30 times
+XRBP vbp 0 0 rppd w=1u l=106u b=0 ; about 27 uA at tt, so the sources carry about 0.8 mA
 XCBP vbp vdd cap_cmim w=36u l=36u
 
 * RF DRIVE
 * A copy of the transconductor pair and its termination sinks the node currents. The gates
 * sit on a diode replica of MN at 1/24, and each is driven from 50 ohm.
-XMCS vg vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=4 ; about 99 uA at tt, so MN carries about 2.1 mA
+XMCS vg vbp vdd vdd sg13_lv_pmos w=108u l=0.5u ng=12 ; about 99 uA at tt, so MN carries about 2.1 mA
 XMG vg vg 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 XCG vg 0 cap_cmim w=58u l=58u ; 5 pF, a low impedance for the termination return
 VRFP rfp_src vg sin(0 {vrf} 2.4G)
@@ -31,9 +31,9 @@ XMNN ib gn 0 0 sg13_lv_nmos w=96u l=0.13u ng=24
 * Switch and follower replicas stand on one resistor that copies the level of A and B,
 * as in the bias block.
 XRA alevel 0 0 rppd w=1u l=17u b=0
-XMLS vlo vbp vdd vdd sg13_lv_pmos w=23u l=0.5u ng=3 ; about 62 uA at tt
+XMLS vlo vbp vdd vdd sg13_lv_pmos w=69u l=0.5u ng=9 ; about 62 uA at tt
 XMLR vlo vlo alevel 0 sg13_lv_nmos w=8u l=0.2u ng=2 ; switch at 1/16
-XMFS vfol vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 ; about 7 uA at tt
+XMFS vfol vbp vdd vdd sg13_lv_pmos w=7.5u l=0.5u ng=3 ; about 7 uA at tt
 XMFR vfol vfol alevel 0 sg13_lv_nmos w=1u l=0.13u ng=1 ; follower at 1/4
 XCLO vlo 0 cap_cmim w=36u l=36u
 XCFL vfol 0 cap_cmim w=26u l=26u
