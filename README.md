@@ -2,13 +2,13 @@
 
 MetroLinear is a 1.2 V double-balanced down-conversion mixer for IHP SG13G2. It converts a 2.4 GHz RF input with a 2.3 GHz LO to a 100 MHz IF, and is meant for the receive path of a low-power radio, where its input intercept sets the blocker tolerance. The RF stage is linearized by derivative superposition: each strong-inversion NMOS transconductor has a weak-inversion PMOS with a series resistor beside it, and the two third-order terms, of opposite sign, subtract.
 
-The RF input is terminated on chip in 100 ohm and converted to current by the NMOS pair. The whole current flows through two low-impedance nodes (A and B), where small followers hold the level, into a wide LO-driven quad that commutates it into rppd loads. PMOS sources on the core outputs take the part of the DC that the loads cannot, so the outputs sit high enough for the switches to stay saturated at the LO peaks. The LO is terminated in 100 ohm across its pins, which halves its swing at the gates and keeps nodes A and B in the window that MN and the switches both need. AC-coupled PMOS followers drive the IF pins. A beta-multiplier reference with start-up biases every block and sets the RF and LO common modes.
+The RF input is terminated on chip in 100 ohm and converted to current by the NMOS pair. The whole current flows through two low-impedance nodes (A and B), where small followers hold the level, into a wide LO-driven quad that commutates it into rppd loads. PMOS sources on the core outputs take the part of the DC that the loads cannot, so the outputs sit high enough for the switches to stay saturated at the LO peaks. The LO is terminated in 200 ohm across its pins, which keeps two thirds of its swing at the gates and keeps nodes A and B in the window that MN and the switches both need. AC-coupled PMOS followers drive the IF pins. A beta-multiplier reference with start-up biases every block and sets the RF and LO common modes.
 
 ```
  RFP/RFN --[100 ohm, tap to VCM]--> mlm_transconductor --IA/IB--> mlm_multiplier --OUTP/OUTN--> mlm_if_buffer --> IFP/IFN
                                      MN pair, R + MP (crossed)      followers, LO quad, R0,           AC-coupled followers
-                                                                    output sources, 1 pF filters
- LOP/LON (on VLO) --[100 ohm across]---------------------------------> quad gates
+                                                                    output sources, 2 pF filters
+ LOP/LON (on VLO) --[200 ohm across]---------------------------------> quad gates
  mlm_bias: VCM (pin), VLO (pin), VPG, VFOL, VBP, VBG, VBN
 ```
 
@@ -41,10 +41,10 @@ The model's gain is 0.6 to 1.0 dB above the transistors' at every corner, and it
 
 | Drawn block | Own row | Limit | tt | slow_cold | fast_hot | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|---|---|---|
-| mlm_transconductor | transconductance per side at 2.4 GHz (mS) | at least 10 | 19.24 | 14.90 | 23.76 | 1554 | 183 |
-| mlm_multiplier | conversion gain from the driving gates to the outputs (dB) | at least 5.4 | 7.61 | 6.76 | 7.63 | 4323 | 377 |
+| mlm_transconductor | transconductance per side at 2.4 GHz (mS) | at least 10 | 16.91 | 13.09 | 21.08 | 1554 | 183 |
+| mlm_multiplier | conversion gain from the driving gates to the outputs (dB) | at least 5.4 | 7.85 | 6.66 | 8.26 | 8032 | 663 |
 
-The block figures are extracted, from `signoff run signoff/transconductor.toml` and `signoff run signoff/multiplier.toml`, which also pass the kit's DRC deck and LVS. The pictures are [doc/layout_transconductor.png](doc/layout_transconductor.png) and [doc/layout_multiplier.png](doc/layout_multiplier.png).
+The block figures are extracted, from `signoff run -j 2 signoff/transconductor.toml` and `signoff run -j 2 signoff/multiplier.toml` on commit ea04659, which also pass the kit's DRC deck and LVS. They have the device sizes of the intercept redesign (XRP and XRN of 5.2 kohm, lift resistors of 7.9 kohm, a 200 ohm XRLO, 900 um output sources and 2 pF filters), while the whole-mixer figures above were taken before them. The transconductor bench still stands in for the bias block and the multiplier with their former sizes. The pictures are [doc/layout_transconductor.png](doc/layout_transconductor.png) and [doc/layout_multiplier.png](doc/layout_multiplier.png).
 
 ## Model
 
