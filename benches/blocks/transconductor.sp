@@ -13,20 +13,20 @@ XMNR vcm vcm 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 ; one MN finger
 XCCM vcm 0 cap_cmim w=58u l=58u ; 5 pF, a quarter of the bias block's 20 pF on VCM
 
 * The lift currents return through the termination, so a copy of them is sunk from VCM.
-XRLS vdd nls 0 rppd w=1u l=20.5u b=0 ; as in the bias block
+XRLS vdd nls 0 rppd w=1u l=19u b=0 ; the lift returned at SP's higher level, so MN carries 2.0 mA at tt as before
 XMLD nls nls 0 0 sg13_lv_nmos w=1.66u l=0.13u ng=1
 XMLK vcm nls 0 0 sg13_lv_nmos w=1.66u l=0.13u ng=1
 
 * VPG hangs a lifted copy of R plus MP from VCM at 1/8, as in the bias block.
-XRPG vcm spg 0 rppd w=1u l=64u b=0 ; 8 R
-XRLG vdd spg 0 rppd w=0.5u l=174u b=0 ; 8 times the lift resistor
+XRPG vcm spg 0 rppd w=1u l=160u b=0 ; 8 R
+XRLG vdd spg 0 rppd w=0.5u l=120u b=0 ; 8 times the lift resistor
 XMPG vpg vpg spg vdd sg13_lv_pmos w=12u l=0.13u ng=3 ; MP at 1/8
 XMPGS vpg vcm 0 0 sg13_lv_nmos w=0.15u l=3u ng=1 ; about 1.2 uA, so MP carries about 9 uA at tt
 XCPG vpg 0 cap_cmim w=36u l=36u ; 2 pF, an RF ground for the MP gates
 
 * VBP sets the output sources at 1/30.
-XMBR vbp vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 ; one output source finger
-XRBP vbp 0 0 rppd w=1u l=90u b=0 ; 27 uA at tt, so each source carries 0.8 mA
+XMBR vbp vbp vdd vdd sg13_lv_pmos w=30u l=0.5u ng=3 ; three output source fingers
+XRBP vbp 0 0 rppd w=1u l=101u b=0 ; 27 uA at tt, so each source carries 0.8 mA
 XCBP vbp vdd cap_cmim w=36u l=36u ; 2 pF
 
 * VLO is a quad switch at 1/16 standing on the node A level.
@@ -53,15 +53,15 @@ VSA ia na 0
 XLSA1 oa vlo na 0 sg13_lv_nmos w=128u l=0.2u ng=32 ; as XM1
 XLSA2 oa vlo na 0 sg13_lv_nmos w=128u l=0.2u ng=32 ; as XM2
 XLRA vdd oa 0 rppd w=2u l=1.67u b=0 ; as R0
-XLPA oa vbp vdd vdd sg13_lv_pmos w=300u l=0.5u ng=30 ; as XMOP
-XLCA oa 0 cap_cmim w=25.8u l=25.8u ; as XCOP
+XLPA oa vbp vdd vdd sg13_lv_pmos w=900u l=0.5u ng=90 ; as XMOP
+XLCA oa 0 cap_cmim w=36u l=36u ; as XCOP
 
 VSB ib nb 0
 XLSB1 ob vlo nb 0 sg13_lv_nmos w=128u l=0.2u ng=32
 XLSB2 ob vlo nb 0 sg13_lv_nmos w=128u l=0.2u ng=32
 XLRB vdd ob 0 rppd w=2u l=1.67u b=0
-XLPB ob vbp vdd vdd sg13_lv_pmos w=300u l=0.5u ng=30
-XLCB ob 0 cap_cmim w=25.8u l=25.8u
+XLPB ob vbp vdd vdd sg13_lv_pmos w=900u l=0.5u ng=90
+XLCB ob 0 cap_cmim w=36u l=36u
 
 .control
 set num_threads=1
