@@ -33,7 +33,7 @@ def twotone_figures(record, start, length, pin_dbm):
         "iip3_low_dbm": intercept.low_dbm,
         "iip3_high_dbm": intercept.high_dbm,
         "fund_db": 20 * math.log10(intercept.fundamental_low),
-        "if_cm_drift_mv": spectrum.common_mode_drift_mv(record, start, length),
+        "if_cm_drift_mv": spectrum.common_mode_drift_mv(record, start, length, beat=spectrum.BASE_HZ),
     }
 
 

@@ -5,6 +5,7 @@ import numpy as np
 BASE_HZ = 25e6
 TOP_HZ = 2.425e9
 POINTS_PER_PERIOD = 8   # of TOP_HZ on the uniform grid
+BEAT_FIT_HZ = 1e9       # below the LO
 IF_PAIR = ("v(ifp)", "v(ifn)")
 RF_PAIR = ("v(rfp)", "v(rfn)")
 
@@ -177,12 +178,42 @@ def two_tone_intercept(time, values, pin_dbm, start, length, tones=(100e6, 125e6
 
 # COMMON MODE
 
-def common_mode_drift_mv(record, start, length, span=10e-9):
-    """Mean IF common mode over the window's last span minus that over its first span, in mV."""
+def common_mode_drift_mv(record, start, length, span=10e-9, beat=None, harmonics=4):
+    """Mean IF common mode over the window's last span minus that over its first span, in mV.
+
+    With beat given, sines at the beat and its first harmonics are fitted beside DC and a slope and
+    removed before the spans are compared. Two tones 25 MHz apart put a beat of over 10 mV on the IF
+    common mode, which spans a quarter beat period long do not average out.
+    """
     if not 0 < span <= length:
         raise WaveformError("span must lie within the window")
     middle = (column(record, IF_PAIR[0]) + column(record, IF_PAIR[1])) / 2
     points = grid_points(length)
     samples = resample(column(record, "time"), middle, start, length, points)
+    if beat is not None:
+        samples = samples - beat_content(samples, length, beat, harmonics)
     count = max(1, round(points * span / length))
     return 1e3 * (samples[-count:].mean() - samples[:count].mean())
+
+
+def beat_content(samples, length, beat, harmonics, band=BEAT_FIT_HZ):
+    """The part of evenly spaced samples that sines at the beat and its harmonics take in a fit with DC and a slope."""
+    points = len(samples)
+    top = round(band * length)
+    if harmonics < 1 or not harmonics * beat * length < top < points / 2:
+        raise WaveformError(f"{harmonics} harmonics of {beat / 1e6:g} MHz do not fit below {band / 1e6:g} MHz "
+                            "and half the resampling rate")
+    instants = np.arange(points) / points
+    sines = []
+    for order in range(1, harmonics + 1):
+        angle = 2 * np.pi * order * beat * length * instants
+        sines += [np.cos(angle), np.sin(angle)]
+    basis = np.column_stack([np.ones(points), instants - 0.5, *sines])
+
+    # Fit the spectrum below the band only. Over the whole band, the slope took up LO ripple, which
+    # the sines then carried into the drift.
+    wanted = np.fft.rfft(samples)[:top + 1]
+    columns = np.fft.rfft(basis, axis=0)[:top + 1]
+    weights, *_ = np.linalg.lstsq(np.vstack([columns.real, columns.imag]), np.concatenate([wanted.real, wanted.imag]),
+                                  rcond=None)
+    return basis[:, 2:] @ weights[2:]

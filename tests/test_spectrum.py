@@ -138,6 +138,35 @@ def test_common_mode_drift():
     assert spectrum.common_mode_drift_mv(record, START, LENGTH) == pytest.approx(3.0, abs=0.01)
 
 
+def beat_record(time, cm_slope):
+    record = mixer_record(time, cm_slope=cm_slope)
+    beat = tone(time, 25e6, 0.015, 0.8) + tone(time, 50e6, 0.002, -1.3) + tone(time, 75e6, 0.001, 2.2)
+    return record | {"v(ifp)": record["v(ifp)"] + beat, "v(ifn)": record["v(ifn)"] + beat}
+
+
+@pytest.mark.parametrize("drift_mv", [3.0, -1.5, 0.0])
+def test_common_mode_drift_under_a_beat(drift_mv):
+    record = beat_record(uneven_time(), cm_slope=drift_mv * 1e-3 / 30e-9)
+    found = spectrum.common_mode_drift_mv(record, START, LENGTH, beat=25e6)
+    assert found == pytest.approx(drift_mv, abs=0.05)
+    assert abs(spectrum.common_mode_drift_mv(record, START, LENGTH) - drift_mv) > 5
+
+
+def test_common_mode_drift_needs_the_whole_window():
+    time = uneven_time(stop=80e-9)
+    with pytest.raises(WaveformError, match="window"):
+        spectrum.common_mode_drift_mv(beat_record(time, 0.0), START, LENGTH, beat=25e6)
+    record = beat_record(uneven_time(), 0.0)
+    del record["v(ifn)"]
+    with pytest.raises(WaveformError, match="v\\(ifn\\)"):
+        spectrum.common_mode_drift_mv(record, START, LENGTH, beat=25e6)
+
+
+def test_beat_above_the_grid():
+    with pytest.raises(WaveformError, match="harmonics"):
+        spectrum.common_mode_drift_mv(beat_record(uneven_time(), 0.0), START, LENGTH, beat=5e9)
+
+
 # READING
 
 def test_round_trip(tmp_path):
@@ -234,6 +263,27 @@ def test_post_twotone(tmp_path):
                              "mn_margin_mv", "mp_saturation_mv"]
     assert printed["iip3_dbm"] == pytest.approx(-15 + 20 * math.log10(math.sqrt(4 / 3 * 2.5) / 0.05), abs=0.1)
     assert printed["fund_db"] == pytest.approx(20 * math.log10(0.1), abs=0.05)
+
+
+def test_post_twotone_drift_under_a_beat(tmp_path):
+    time = uneven_time()
+    middle = 0.6 + 2e-3 / 30e-9 * time + tone(time, 25e6, 0.015, 0.8) + tone(time, 50e6, 0.002)
+    ifp, ifn = pair(middle, cubic_output(time, 0.05, 2.0, -0.8))
+    write_wrdata(tmp_path / "twotone.txt", time, {"v(ifp)": ifp, "v(ifn)": ifn, "v(rfp)": ifp, "v(rfn)": ifn})
+    write_headroom(tmp_path / "headroom.txt", time)
+    result = run_post(tmp_path, "twotone", "--pin-dbm", "-15")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["if_cm_drift_mv"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_post_twotone_fails_on_truncated_record(tmp_path):
+    time = uneven_time(stop=80e-9)
+    ifp, ifn = pair(0.6 + tone(time, 25e6, 0.015), cubic_output(time, 0.05, 2.0, -0.8))
+    write_wrdata(tmp_path / "twotone.txt", time, {"v(ifp)": ifp, "v(ifn)": ifn, "v(rfp)": ifp, "v(rfn)": ifn})
+    write_headroom(tmp_path / "headroom.txt", time)
+    result = run_post(tmp_path, "twotone", "--pin-dbm", "-15")
+    assert result.returncode != 0
+    assert "window" in result.stderr
 
 
 def write_headroom(path, time):
