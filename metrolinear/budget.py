@@ -42,6 +42,7 @@ NAMES = {
     "quad_a2":         ("mlm_multiplier",     "device",   "XM2"),
     "quad_b1":         ("mlm_multiplier",     "device",   "XM3"),     # source IB
     "quad_b2":         ("mlm_multiplier",     "device",   "XM4"),
+    "load_p":          ("mlm_multiplier",     "device",   "XR0P"),    # VDD to OUTP
 }
 OWNERS = {"mlm_transconductor": "transconductor", "mlm_multiplier": "multiplier"}
 
@@ -269,15 +270,18 @@ def check_names(cells):
 
 
 def device_probe(cells, role, quantity):
-    """Probe of one kit MOS device's quantity, such as @n.xdut.xgm.xmnp.nsg13_lv_nmos[ids]."""
+    """Probe of one kit device's quantity, such as @n.xdut.xgm.xmnp.nsg13_lv_nmos[ids] or @n.xdut.xcore.xr0p.nr1[ibody]."""
     cell, kind, label = NAMES[role]
     if kind != "device":
         raise BudgetError(f"{role} is a {kind}, not a device")
     line = element(cells[cell], label)
     if line is None:
         raise BudgetError(f"{cell} has no device {label}")
-    model = [word for word in line.split()[1:] if "=" not in word][-1]
-    return f"@n.{probe(role)}.n{model.lower()}[{quantity}]"
+    model = [word for word in line.split()[1:] if "=" not in word][-1].lower()
+
+    # The kit's rppd subcircuit holds one r3_cmc element, NR1, whose body current is ibody.
+    inner = "nr1" if model == "rppd" else f"n{model}"
+    return f"@n.{probe(role)}.{inner}[{quantity}]"
 
 
 def without_devices(text, cell, labels):
@@ -739,6 +743,8 @@ def operating_point(corner, devices):
         for index, role in enumerate(("quad_a1", "quad_a2", "quad_b1", "quad_b2"), start=1):
             control.append(f"let quad{index} = {corner.device(role)}")
             names.append(f"quad{index}")
+        control.append(f"let load_p = -{corner.device('load_p', 'ibody')}")
+        names.append("load_p")
     for role in BLOCKS:
         instance = name(role).lower()
         control.append(f"let supply_{instance} = i(v.xdut.vsupply_{instance})")
@@ -1120,7 +1126,10 @@ def gain_figures(record, point, vdd):
     if min(pin_side, pins, source, transconductor, core) <= 0:
         raise BudgetError("a tone of the single-tone record is zero")
 
-    load = point["quad1"] + point["quad3"]
+    # XMOP carries part of the quad current at OUTP, so R0 takes the current through XR0P alone.
+    load = point["load_p"]
+    if not load > 0:
+        raise BudgetError(f"current from VDD through {name('load_p')} is {load!r} A")
     gm, alpha = transconductor / pin_side, quad / transconductor
     r0 = (vdd - point["voutp"]) / load
     buffer_gain, gain = output / core, output / pins
@@ -1129,6 +1138,7 @@ def gain_figures(record, point, vdd):
         "alpha": alpha,
         "r0_ohm": r0,
         "load_ma": 1e3 * load,
+        "quad_ma": 1e3 * (point["quad1"] + point["quad3"]),
         "abuf": buffer_gain,
         "gc_db": 20 * math.log10(gain),
         "commutation": gain / (alpha * gm * r0 * buffer_gain),
@@ -1429,12 +1439,14 @@ TABLES = [
     ("gain", "Gain split",
      "Whole mixer with one tone of -30 dBm and the LO running, over 55 to 95 ns. Alpha compares the drain currents (ids) "
      "of XM1 and XM2 with those of MN and MP at node A, and ids leaves out the capacitive terminal currents, so alpha is an estimate. "
-     "R0 is the load drop over the load current at the operating point.",
+     "R0 is the load drop over the current through XR0P at the operating point, because the output source XMOP "
+     "carries the rest of the quad current at OUTP.",
      [("Netlist", "device")], [
          ("gm_ms", "Gm per side at 2.4 GHz, MN plus MP (mS)"),
          ("alpha", "Alpha at 2.4 GHz"),
          ("r0_ohm", "R0 (ohm)"),
-         ("load_ma", "Load current per side (mA)"),
+         ("load_ma", "Load current per side, through XR0P (mA)"),
+         ("quad_ma", "Quad current per side, at OUTP (mA)"),
          ("abuf", "A_buf at 100 MHz"),
          ("gc_db", "Gc at the pins (dB)"),
          ("commutation", "Commutation factor, Gc / (alpha Gm R0 A_buf)"),
@@ -1496,8 +1508,9 @@ TABLES = [
      ]),
     ("supply", "Supply current",
      "Currents through 0 V sources placed in each block's VDD and VSS connections, at the operating point with the LO at balance. "
-     "The transconductor's VDD connection only biases the MP wells, so the MN current enters through the multiplier "
-     "and leaves through the transconductor's VSS.",
+     "The transconductor's VDD connection biases the MP wells and feeds the branch lift resistors XRLP and XRLN, whose "
+     "current returns through the terminations to VCM. The MN current enters through the multiplier and leaves "
+     "through the transconductor's VSS.",
      [("Netlist", "block")], [
          ("transconductor_ma", "Transconductor from VDD (mA)"),
          ("multiplier_ma", "Multiplier from VDD (mA)"),

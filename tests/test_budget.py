@@ -328,6 +328,41 @@ def test_device_probe_takes_the_model_from_the_netlist():
     assert budget.device_probe(cells, "main_p", "ids") == "@n.xdut.xgm.xmnp.nsg13_lv_nmos[ids]"
     assert budget.device_probe(cells, "branch_n", "vds") == "@n.xdut.xgm.xmpn.nsg13_lv_pmos[vds]"
     assert budget.device_probe(cells, "quad_b2", "ids") == "@n.xdut.xcore.xm4.nsg13_lv_nmos[ids]"
+    assert budget.device_probe(cells, "load_p", "ibody") == "@n.xdut.xcore.xr0p.nr1[ibody]"
+
+
+# GAIN SPLIT
+
+def single_tone_record(gain=2.0):
+    pins = tone(2.4e9, 0.02)
+    current = 0.018 * pins / 2
+    core = tone(100e6, 0.6 * gain * 0.02)
+    return {
+        "time": TIME, "v(rfp)": 0.6 + pins / 2, "v(rfn)": 0.6 - pins / 2,
+        "v(rfp_src)": 0.6 + pins, "v(rfn_src)": 0.6 - pins,
+        "tc_a": current, "quad_a": 0.9 * current,
+        budget.CORE[0]: 0.9 + core / 2, budget.CORE[1]: 0.9 - core / 2,
+        "v(ifp)": 0.5 + core / 3, "v(ifn)": 0.5 - core / 3,
+    }
+
+
+def test_gain_split_takes_r0_from_the_load_current():
+    point = {"quad1": 1.1e-3, "quad3": 1.1e-3, "load_p": 1.2e-3, "voutp": 0.9}
+    found = budget.gain_figures(single_tone_record(), point, 1.2)
+    assert found["r0_ohm"] == pytest.approx(250.0, rel=1e-9)
+    assert found["load_ma"] == pytest.approx(1.2)
+    assert found["quad_ma"] == pytest.approx(2.2)
+    assert found["gm_ms"] == pytest.approx(18.0, rel=1e-3)
+    assert found["alpha"] == pytest.approx(0.9, rel=1e-3)
+    assert found["abuf"] == pytest.approx(2 / 3, rel=1e-3)
+    assert found["gc_db"] == pytest.approx(20 * math.log10(0.8), abs=1e-3)
+    assert found["commutation"] == pytest.approx(0.8 / (0.9 * 18e-3 * 250 * 2 / 3), rel=1e-3)
+
+
+def test_gain_split_needs_a_load_current():
+    point = {"quad1": 1.1e-3, "quad3": 1.1e-3, "load_p": -1.2e-3, "voutp": 0.9}
+    with pytest.raises(BudgetError, match="XR0P"):
+        budget.gain_figures(single_tone_record(), point, 1.2)
 
 
 def test_device_deletion_touches_one_cell_only():
