@@ -31,8 +31,16 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# MAIN
+# signoff sim exits 1 when a pending row gives no value, so verdict.py passes a run in which
+# only rows on signoff/pending failed, and fails every other failure.
+MAIN_RUN = build/signoff/main
+MAIN_LOG = build/signoff/main.log
 main: venv layout
-	signoff sim signoff/mixer.toml mixing twotone --corner tt --samples 0
+	@rm -f $(MAIN_LOG) $(MAIN_LOG).status
+	{ signoff sim signoff/mixer.toml mixing twotone --corner tt --samples 0 --out $(MAIN_RUN) 2>&1; \
+	  echo $$? > $(MAIN_LOG).status; } | tee $(MAIN_LOG)
+	python3 -m metrolinear.verdict --status "$$(cat $(MAIN_LOG).status)" --log $(MAIN_LOG) --table $(MAIN_RUN)/spec/table.md
 
 test: venv model
 	python3 -m pytest -q tests
@@ -91,18 +99,30 @@ build/model/mixer.osdi: model/mixer.va
 	openvaf $< -o $@
 
 # LAYOUT
-# Magic leaves EXTBlock off its rppd, so extblock.py adds it to a copy of each GDS.
+# Magic leaves EXTBlock off its rppd, so extblock.py adds it to a copy of each GDS. Each tool's
+# output goes to a log under build/layout, shown in part only when the step fails. Magic exits 0
+# after an error in its script, so its log is searched for one and its GDS is removed first.
 layout: build/layout/mlm_transconductor.gds build/layout/mlm_multiplier.gds
 
+LAYOUT_LOGS = $(CURDIR)/build/layout
+logged = { $(2); } > $(LAYOUT_LOGS)/$(1).log 2>&1 < /dev/null && ! grep -q "^Error" $(LAYOUT_LOGS)/$(1).log || \
+	{ tail -n 20 $(LAYOUT_LOGS)/$(1).log; echo "layout: $(1) failed, log in build/layout/$(1).log" >&2; exit 1; }
+
 build/layout/mlm_transconductor.gds: layout/transconductor.tcl layout/extblock.py
-	mkdir -p build/layout
-	$(MAGIC) layout/transconductor.tcl < /dev/null
-	klayout -zz -r layout/extblock.py -rd input=build/layout/mlm_transconductor.magic.gds -rd output=$@
+	@mkdir -p build/layout
+	@rm -f build/layout/mlm_transconductor.magic.gds $@
+	@$(call logged,transconductor_magic,$(MAGIC) layout/transconductor.tcl)
+	@$(call logged,transconductor_klayout,klayout -zz -r layout/extblock.py -rd input=build/layout/mlm_transconductor.magic.gds -rd output=$@)
+	@test -s $@ || { echo "layout: $@ was not written" >&2; exit 1; }
+	@echo "layout: drew $@, logs in build/layout/transconductor_*.log"
 
 build/layout/mlm_multiplier.gds: layout/multiplier.tcl layout/extblock.py
-	mkdir -p build/layout/multiplier
-	cd build/layout/multiplier && $(MAGIC) ../../../layout/multiplier.tcl < /dev/null
-	klayout -zz -r layout/extblock.py -rd input=build/layout/multiplier/mlm_multiplier.gds -rd output=$@
+	@mkdir -p build/layout/multiplier
+	@rm -f build/layout/multiplier/mlm_multiplier.gds $@
+	@$(call logged,multiplier_magic,cd build/layout/multiplier && $(MAGIC) ../../../layout/multiplier.tcl)
+	@$(call logged,multiplier_klayout,klayout -zz -r layout/extblock.py -rd input=build/layout/multiplier/mlm_multiplier.gds -rd output=$@)
+	@test -s $@ || { echo "layout: $@ was not written" >&2; exit 1; }
+	@echo "layout: drew $@, logs in build/layout/multiplier_*.log"
 
 pictures: doc/layout_transconductor.png doc/layout_multiplier.png
 

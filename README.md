@@ -70,6 +70,8 @@ The main job runs the mixing and two-tone benches at the typical corner and prin
 
     make main
 
+It writes the results table to build/signoff/main/spec/table.md and the run's output to build/signoff/main.log. `signoff sim` exits 1 when a row gives no value, a pending one included, so `python3 -m metrolinear.verdict` reads the output and the table and lets the job pass when every failed row is listed in `signoff/pending`. A failure of any other row, a crash, or a missing or unreadable table still fails it. The layout step writes the Magic and KLayout logs to build/layout and prints one line per block, or the end of the log if a tool fails.
+
 The tests:
 
     make test
