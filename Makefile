@@ -36,11 +36,12 @@ $(VENV)/installed: requirements.txt
 # only rows on signoff/pending failed, and fails every other failure.
 MAIN_RUN = build/signoff/main
 MAIN_LOG = build/signoff/main.log
+MAIN_SIM = signoff sim signoff/mixer.toml mixing twotone --corner tt --samples 0 --out $(MAIN_RUN)
 main: venv layout
 	@rm -f $(MAIN_LOG) $(MAIN_LOG).status
-	{ signoff sim signoff/mixer.toml mixing twotone --corner tt --samples 0 --out $(MAIN_RUN) 2>&1; \
-	  echo $$? > $(MAIN_LOG).status; } | tee $(MAIN_LOG)
-	python3 -m metrolinear.verdict --status "$$(cat $(MAIN_LOG).status)" --log $(MAIN_LOG) --table $(MAIN_RUN)/spec/table.md
+	@echo "$(MAIN_SIM)"
+	@{ $(MAIN_SIM) 2>&1; echo $$? > $(MAIN_LOG).status; } | tee $(MAIN_LOG)
+	@python3 -m metrolinear.verdict --status "$$(cat $(MAIN_LOG).status)" --log $(MAIN_LOG) --table $(MAIN_RUN)/spec/table.md
 
 test: venv model
 	python3 -m pytest -q tests
