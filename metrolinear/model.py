@@ -22,8 +22,14 @@ RF_HZ, IF_HZ, SECOND_IF_HZ = 2.4e9, 100e6, 125e6
 TWO_TONE_DBM, GAIN_DBM = -15.0, -30.0
 START, LENGTH, STOP, STEP = 55e-9, 40e-9, 95e-9, 5e-12
 
-# The core alone settles in a few ns, because its outputs are read ahead of the coupling network.
-CORE_START = 15e-9
+# GAIN RECORDS
+# One tone needs whole 100 MHz periods only, and its gain over 30 to 50 ns was within 0.003 dB of that
+# over 55 to 95 ns at every corner, for the transistors and the model alike.
+GAIN_START, GAIN_LENGTH, GAIN_STOP = 30e-9, 20e-9, 50e-9
+
+# The core alone settles in a few ns, because its outputs are read ahead of the coupling network. Its
+# b3 from 5 ns on was within 0.7 % of that from 15 ns on at tt and slow_cold.
+CORE_START = 5e-9
 
 PIN_HALF = 0.3          # sweep of the differential pin voltage, V
 PIN_FIT_HALF = 0.2
@@ -31,7 +37,7 @@ FIT_ORDER = 9
 PIN_STEP = 2.5e-3
 LO_HALF = 0.6           # differential LO pin voltage that the commutation sweep must reach, V
 LO_SOURCE_HALF = 0.75   # half the open-circuit LO voltage swept, enough for LO_HALF with the termination at bcs
-LO_STEP = 5e-3
+LO_STEP = 10e-3
 SHIFT_AMPS = 50e-6      # differential DC current at A and B for the commutation sweep
 COMMUTATION_RESIDUAL = 0.03
 POWER_SWEEP_DBM = [float(level) for level in range(-30, 11, 2)]
@@ -343,11 +349,15 @@ def transistor_mixing(corner):
     body = stimulus.text("SUPPLY", "LO", "RF", "DUT", "IF LOAD")
     control = f"""
 save v(ifp) v(ifn) v(rfp) v(rfn)
-tran {STEP:g} {STOP:g} 0 {STEP:g}
+tran {STEP:g} {GAIN_STOP:g} 0 {STEP:g}
 wrdata mixing.txt v(ifp) v(ifn) v(rfp) v(rfn)
 """
     corner.simulate("mixing", "Model bench: whole mixer on transistors, mixing bench stimulus", body, control)
-    return spectrum.conversion_gain_db(read_table(corner.folder / "mixing.txt", "time"), START, LENGTH)
+    return gain_db(read_table(corner.folder / "mixing.txt", "time"))
+
+
+def gain_db(record):
+    return spectrum.conversion_gain_db(record, GAIN_START, GAIN_LENGTH, base=IF_HZ)
 
 
 def read_table(path, scale):
@@ -359,7 +369,7 @@ def read_table(path, scale):
 
 # MODEL RUNS
 
-def model_deck(title, stimulus, card, vdd, pin_dbm, sections, record):
+def model_deck(title, stimulus, card, vdd, pin_dbm, sections, record, stop=STOP):
     params = stimulus.params_at(pin_dbm)
     dut = stimulus.dut().split()
     instance = " ".join(["NDUT", *dut[1:-1], "mlm_model"])
@@ -367,15 +377,15 @@ def model_deck(title, stimulus, card, vdd, pin_dbm, sections, record):
     for section in sections:
         lines += [f"* {section}", instance if section == "DUT" else "\n".join(stimulus.sections[section]), ""]
     lines += [card, "", ".control", f"pre_osdi {OSDI}", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"tran {STEP:g} {STOP:g} 0 {STEP:g}", f"wrdata {record} v(ifp) v(ifn) v(rfp) v(rfn)", ".endc", ".end", ""]
+              f"tran {STEP:g} {stop:g} 0 {STEP:g}", f"wrdata {record} v(ifp) v(ifn) v(rfp) v(rfn)", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def run_model(folder, label, stimulus, card, vdd, pin_dbm):
+def run_model(folder, label, stimulus, card, vdd, pin_dbm, stop=STOP):
     if stimulus.sections.get("DUT") is None:
         raise ModelError(f"{stimulus.path}: no DUT section")
     deck = model_deck(f"Model bench: Verilog-A mixer model, {label}", stimulus, card, vdd, pin_dbm,
-                      ("SUPPLY", "LO", "RF", "DUT", "IF LOAD"), f"{label}.txt")
+                      ("SUPPLY", "LO", "RF", "DUT", "IF LOAD"), f"{label}.txt", stop)
     budget.run_ngspice(folder, label, deck)
     return read_table(Path(folder) / f"{label}.txt", "time")
 
@@ -390,14 +400,14 @@ def check_osdi():
 def model_figures(folder, parameters, design, vdd):
     card = model_card(parameters, design)
     mixing, twotone = budget.mixing_stimulus(), budget.twotone_stimulus()
-    gain = spectrum.conversion_gain_db(run_model(folder, "model_mixing", mixing, card, vdd, GAIN_DBM), START, LENGTH)
+    gain = gain_db(run_model(folder, "model_mixing", mixing, card, vdd, GAIN_DBM, GAIN_STOP))
     record = run_model(folder, "model_twotone", twotone, card, vdd, TWO_TONE_DBM)
     intercept = spectrum.two_tone_intercept(record["time"], spectrum.differential(record, *spectrum.IF_PAIR),
                                             TWO_TONE_DBM, START, LENGTH)
     gains = []
     for level in POWER_SWEEP_DBM:
-        sweep = run_model(folder, f"model_power_{level:+g}".replace("+", "p").replace("-", "m"), mixing, card, vdd, level)
-        gains.append(float(spectrum.conversion_gain_db(sweep, START, LENGTH)))
+        sweep = run_model(folder, f"model_power_{level:+g}".replace("+", "p").replace("-", "m"), mixing, card, vdd, level, GAIN_STOP)
+        gains.append(float(gain_db(sweep)))
     return {"gain_db": float(gain), "iip3_dbm": float(intercept.iip3_dbm), "iip3_low_dbm": float(intercept.low_dbm),
             "iip3_high_dbm": float(intercept.high_dbm), "power_dbm": POWER_SWEEP_DBM, "power_gain_db": gains,
             "p1db_dbm": compression_point(POWER_SWEEP_DBM, gains)}

@@ -139,11 +139,11 @@ def tone_phasor(time, values, freq, start, length, base=BASE_HZ, top=TOP_HZ):
     return 2 * (samples @ phase) / points
 
 
-def conversion_gain_db(record, start, length, if_freq=100e6, rf_freq=2.4e9):
+def conversion_gain_db(record, start, length, if_freq=100e6, rf_freq=2.4e9, base=BASE_HZ):
     """Differential IF amplitude over differential RF amplitude at the input pins, in dB."""
     time = column(record, "time")
-    output = tone_amplitude(time, differential(record, *IF_PAIR), if_freq, start, length)
-    source = tone_amplitude(time, differential(record, *RF_PAIR), rf_freq, start, length)
+    output = tone_amplitude(time, differential(record, *IF_PAIR), if_freq, start, length, base)
+    source = tone_amplitude(time, differential(record, *RF_PAIR), rf_freq, start, length, base)
     if source <= 0:
         raise WaveformError(f"no RF tone at {rf_freq / 1e6:g} MHz")
     return 20 * np.log10(output / source)

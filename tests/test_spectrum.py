@@ -87,6 +87,14 @@ def test_conversion_gain():
     assert spectrum.conversion_gain_db(record, START, LENGTH) == pytest.approx(20 * math.log10(2), abs=0.01)
 
 
+def test_conversion_gain_over_whole_if_periods():
+    record = mixer_record(uneven_time())
+    gain = spectrum.conversion_gain_db(record, 30e-9, 20e-9, base=100e6)
+    assert gain == pytest.approx(20 * math.log10(2), abs=0.01)
+    with pytest.raises(WaveformError, match="whole number"):
+        spectrum.conversion_gain_db(record, 30e-9, 20e-9)
+
+
 def test_window_must_be_whole_base_periods():
     time = uneven_time()
     with pytest.raises(WaveformError, match="whole number"):

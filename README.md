@@ -50,7 +50,7 @@ The block figures are extracted, from `signoff run signoff/transconductor.toml` 
 
 model/mixer.va is a Verilog-A model of the whole mixer with the pins of mlm_mixer, compiled by OpenVAF into build/model/mixer.osdi in `make build`. It is continuous-time only. The transconductor is a polynomial in the differential pin voltage, g1 v + g2 v^2 + g3 v^3 + g5 v^5, continued along its edge slope beyond the fitted range and softly limited at the largest current of the sweep. The core multiplies that current by its commutation curve, a function of the instantaneous LO pin voltage, into its output resistance and capacitance, and a cubic current across the outputs carries the core's own third-order term. The IF buffer is the coupling network and a follower transconductance.
 
-The model bench (`model` in signoff/mixer.toml, `python3 -m metrolinear.model`) fits the parameters at each corner from runs of the blocks, through the netlists that signoff gives it (the drawn blocks extracted), then runs the model with the stimulus of the mixing and two-tone benches and an input-power sweep from -30 to +10 dBm, and the transistors with the mixing bench's stimulus.
+The model bench (`model` in signoff/mixer.toml, `python3 -m metrolinear.model`) fits the parameters at each corner from runs of the blocks, through the netlists that signoff gives it (the drawn blocks extracted), then runs the model with the stimulus of the mixing and two-tone benches and an input-power sweep from -30 to +10 dBm, and the transistors with the mixing bench's stimulus. The single-tone runs, of the model and of the transistors, stop at 50 ns and are read over 30 to 50 ns, where their gain was within 0.003 dB of that over the mixing bench's 55 to 95 ns at every corner in the model bench's runs on commit 5b0af09 (extracted core). The two-tone run keeps the two-tone bench's record.
 
 | Parameter | Taken from |
 |---|---|
