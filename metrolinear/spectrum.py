@@ -178,12 +178,15 @@ def two_tone_intercept(time, values, pin_dbm, start, length, tones=(100e6, 125e6
 
 # COMMON MODE
 
-def common_mode_drift_mv(record, start, length, span=10e-9, beat=None, harmonics=4):
+def common_mode_drift_mv(record, start, length, span=10e-9, beat=None, harmonics=10):
     """Mean IF common mode over the window's last span minus that over its first span, in mV.
 
-    With beat given, sines at the beat and its first harmonics are fitted beside DC and a slope and
-    removed before the spans are compared. Two tones 25 MHz apart put a beat of over 10 mV on the IF
-    common mode, which spans a quarter beat period long do not average out.
+    With beat given, sines at the beat and its harmonics are fitted beside DC and a slope and removed
+    before the spans are compared. Two tones 25 MHz apart put a beat of over 10 mV on the IF common
+    mode, which spans a quarter beat period long do not average out. Ten harmonics reach 250 MHz and
+    so take in the IF tones, their products and their second harmonics too. With only the first four,
+    the IF tones that mismatch puts on the common mode spread the figure from 0.1 to 2.3 mV over
+    eight samples at tt.
     """
     if not 0 < span <= length:
         raise WaveformError("span must lie within the window")

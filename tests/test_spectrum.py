@@ -149,6 +149,7 @@ def test_common_mode_drift():
 def beat_record(time, cm_slope):
     record = mixer_record(time, cm_slope=cm_slope)
     beat = tone(time, 25e6, 0.015, 0.8) + tone(time, 50e6, 0.002, -1.3) + tone(time, 75e6, 0.001, 2.2)
+    beat += tone(time, 125e6, 0.001, 0.4) + tone(time, 225e6, 0.001, -2.0)
     return record | {"v(ifp)": record["v(ifp)"] + beat, "v(ifn)": record["v(ifn)"] + beat}
 
 
