@@ -5,6 +5,7 @@ import numpy as np
 BASE_HZ = 25e6
 TOP_HZ = 2.425e9
 POINTS_PER_PERIOD = 8   # of TOP_HZ on the uniform grid
+BEAT_FIT_HZ = 1e9       # below the LO
 IF_PAIR = ("v(ifp)", "v(ifn)")
 RF_PAIR = ("v(rfp)", "v(rfn)")
 
@@ -138,11 +139,11 @@ def tone_phasor(time, values, freq, start, length, base=BASE_HZ, top=TOP_HZ):
     return 2 * (samples @ phase) / points
 
 
-def conversion_gain_db(record, start, length, if_freq=100e6, rf_freq=2.4e9):
+def conversion_gain_db(record, start, length, if_freq=100e6, rf_freq=2.4e9, base=BASE_HZ):
     """Differential IF amplitude over differential RF amplitude at the input pins, in dB."""
     time = column(record, "time")
-    output = tone_amplitude(time, differential(record, *IF_PAIR), if_freq, start, length)
-    source = tone_amplitude(time, differential(record, *RF_PAIR), rf_freq, start, length)
+    output = tone_amplitude(time, differential(record, *IF_PAIR), if_freq, start, length, base)
+    source = tone_amplitude(time, differential(record, *RF_PAIR), rf_freq, start, length, base)
     if source <= 0:
         raise WaveformError(f"no RF tone at {rf_freq / 1e6:g} MHz")
     return 20 * np.log10(output / source)
@@ -177,12 +178,45 @@ def two_tone_intercept(time, values, pin_dbm, start, length, tones=(100e6, 125e6
 
 # COMMON MODE
 
-def common_mode_drift_mv(record, start, length, span=10e-9):
-    """Mean IF common mode over the window's last span minus that over its first span, in mV."""
+def common_mode_drift_mv(record, start, length, span=10e-9, beat=None, harmonics=10):
+    """Mean IF common mode over the window's last span minus that over its first span, in mV.
+
+    With beat given, sines at the beat and its harmonics are fitted beside DC and a slope and removed
+    before the spans are compared. Two tones 25 MHz apart put a beat of over 10 mV on the IF common
+    mode, which spans a quarter beat period long do not average out. Ten harmonics reach 250 MHz and
+    so take in the IF tones, their products and their second harmonics too. With only the first four,
+    the IF tones that mismatch puts on the common mode spread the figure from 0.1 to 2.3 mV over
+    eight samples at tt.
+    """
     if not 0 < span <= length:
         raise WaveformError("span must lie within the window")
     middle = (column(record, IF_PAIR[0]) + column(record, IF_PAIR[1])) / 2
     points = grid_points(length)
     samples = resample(column(record, "time"), middle, start, length, points)
+    if beat is not None:
+        samples = samples - beat_content(samples, length, beat, harmonics)
     count = max(1, round(points * span / length))
     return 1e3 * (samples[-count:].mean() - samples[:count].mean())
+
+
+def beat_content(samples, length, beat, harmonics, band=BEAT_FIT_HZ):
+    """The part of evenly spaced samples that sines at the beat and its harmonics take in a fit with DC and a slope."""
+    points = len(samples)
+    top = round(band * length)
+    if harmonics < 1 or not harmonics * beat * length < top < points / 2:
+        raise WaveformError(f"{harmonics} harmonics of {beat / 1e6:g} MHz do not fit below {band / 1e6:g} MHz "
+                            "and half the resampling rate")
+    instants = np.arange(points) / points
+    sines = []
+    for order in range(1, harmonics + 1):
+        angle = 2 * np.pi * order * beat * length * instants
+        sines += [np.cos(angle), np.sin(angle)]
+    basis = np.column_stack([np.ones(points), instants - 0.5, *sines])
+
+    # Fit the spectrum below the band only. Over the whole band, the slope took up LO ripple, which
+    # the sines then carried into the drift.
+    wanted = np.fft.rfft(samples)[:top + 1]
+    columns = np.fft.rfft(basis, axis=0)[:top + 1]
+    weights, *_ = np.linalg.lstsq(np.vstack([columns.real, columns.imag]), np.concatenate([wanted.real, wanted.imag]),
+                                  rcond=None)
+    return basis[:, 2:] @ weights[2:]
