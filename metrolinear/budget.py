@@ -361,6 +361,11 @@ def sine_frequencies(lines):
     return found
 
 
+# The two-tone bench drives its own copy of the top with 0 V sources in IA and IB. The
+# budget's decks do not define it, so they always instantiate mlm_mixer itself.
+BENCH_TOPS = ("mlm_mixer", "mlm_mixer_probed")
+
+
 class Stimulus:
     """The sections of one bench deck that the budget places around its own circuits."""
 
@@ -390,7 +395,7 @@ class Stimulus:
                 raise BudgetError(f"{self.path}: pin_dbm is {found:g}, the budget's tables are written for {pin_dbm:g}")
         if "DUT" in self.sections:
             words = self.dut().split()
-            if words[0].upper() != "XDUT" or words[-1].lower() != "mlm_mixer":
+            if words[0].upper() != "XDUT" or words[-1].lower() not in BENCH_TOPS:
                 raise BudgetError(f"{self.path}: DUT line {self.dut()!r} is not XDUT ... mlm_mixer, which the probes assume")
 
     def parameter(self, label):
@@ -414,7 +419,7 @@ class Stimulus:
         lines = self.sections["DUT"]
         if len(lines) != 1:
             raise BudgetError(f"{self.path}: DUT section holds {len(lines)} lines, one instance expected")
-        return lines[0] if cell is None else " ".join(lines[0].split()[:-1] + [cell])
+        return " ".join(lines[0].split()[:-1] + [cell or "mlm_mixer"])
 
     def text(self, *sections, cell=None):
         parts = list(self.params)
