@@ -33,11 +33,26 @@ XMNQ nq nq VSS VSS sg13_lv_nmos w=10u l=2u ng=4       ; I_Q diode, NMOS side
 * The quad reference is open loop and follows I_GM, so it has no zero state of its own.
 
 * RF COMMON MODE
-* MN at 1/24. An I_Q share of about 60 % keeps MN's current within 1.6 times over the
-* corners, so its saturation voltage, and the node A level that it needs, spread little.
-XMCQ VCM pq VDD VDD sg13_lv_pmos w=90u l=2u ng=18 ; 2.25 I_Q, 63 uA
-XMCG VCM pgm VDD VDD sg13_lv_pmos w=50u l=2u ng=10 ; 1.25 I_GM, 42 uA
-XMNR VCM VCM VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ; one MN finger, since VT moves with finger width
+* MN at 1/4, as six one-finger devices so that their threshold and length draws average.
+* A feed of this size hung on pgm would slow the reference loop's start-up, so the replica
+* has its own PMOS line, set by small copies of I_Q and I_GM through an NMOS turnaround.
+* The mix and the 87/9 ratio hold MN's current within 1 % of where the one-finger replica
+* had it at tt, slow_cold and fast_hot.
+XMCQ ncm pq VDD VDD sg13_lv_pmos w=65u l=2u ng=13 ; 13/8 I_Q
+XMCG ncm pgm VDD VDD sg13_lv_pmos w=20u l=2u ng=4 ; I_GM / 2, the only load this line puts on the loop
+XMCN ncx ncm VSS VSS sg13_lv_nmos w=10u l=4u ng=4 ; turnaround diode, long for matching
+XMCNC ncm ncm ncx VSS sg13_lv_nmos w=40u l=1u ng=8 ; self-cascode, so the copy does not follow the pcm level and the supply
+XMCK nck ncm VSS VSS sg13_lv_nmos w=10u l=4u ng=4
+XMCKC pcm ncm nck VSS sg13_lv_nmos w=40u l=1u ng=8
+XMCD pcm pcm VDD VDD sg13_lv_pmos w=45u l=2u ng=9 ; feed line diode, 5 um fingers like pq and pgm
+XMCM VCM pcm VDD VDD sg13_lv_pmos w=435u l=2u ng=87 ; 0.61 mA at tt
+XCPCM pcm VDD cap_cmim w=26u l=26u ; 1 pF, as on the other mirror lines
+XMNR VCM VCM VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ; MN's finger, since VT moves with finger width and length
+XMNR2 VCM VCM VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XMNR3 VCM VCM VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XMNR4 VCM VCM VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XMNR5 VCM VCM VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XMNR6 VCM VCM VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XCCM1 VCM VSS cap_cmim w=58u l=58u ; 20 pF in all, a low impedance for the rectified MP current at 25 MHz
 XCCM2 VCM VSS cap_cmim w=58u l=58u
 XCCM3 VCM VSS cap_cmim w=58u l=58u
@@ -64,11 +79,13 @@ XCPG VPG VSS cap_cmim w=36u l=36u ; 2 pF, an RF ground for the MP gates
 
 * LIFT RETURN
 * The branch lift currents enter VCM through the termination. A copy of them, set by a
-* resistor from the supply into a diode near the SP level, is sunk from VCM, so the MN
-* replica keeps its own current over the supply range.
-XRLS VDD NLS VSS rppd w=1u l=20.5u b=0 ; 5.4 kohm, the two branches and the replica in one
-XMLD NLS NLS VSS VSS sg13_lv_nmos w=1.66u l=0.13u ng=1
-XMLK VCM NLS VSS VSS sg13_lv_nmos w=1.66u l=0.13u ng=1
+* resistor from the supply into a diode, is sunk from VCM, so the MN replica keeps its own
+* current over the supply range. The diode sits about 0.2 V below SP, so the copy gets the
+* lift's supply slope from a lower resistance, and XMLQ takes the excess back out as I_Q.
+XRLS VDD NLS VSS rppd w=1u l=22.9u b=0 ; 6.0 kohm, the two branches and the VPG replica in one
+XMLD NLS NLS VSS VSS sg13_lv_nmos w=20u l=2u ng=8 ; long and wide, so the copy matches to about 1 uA
+XMLK VCM NLS VSS VSS sg13_lv_nmos w=20u l=2u ng=8
+XMLQ NLS nq VSS VSS sg13_lv_nmos w=10u l=2u ng=4 ; I_Q, as XMNQ
 
 * LO AND FOLLOWER GATES
 * Both replicas stand on one resistor that copies the level of A and B at LO
