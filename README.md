@@ -82,6 +82,7 @@ The sign-off command `signoff` is a tool that this project needs. It judges the 
 |---|---|---|
 | `make budget` | the error budget at the three corners, on the schematic | doc/budget.md |
 | `make crossings` | each block's shortest bench, and the mixer's gain and intercept, at the crossings of the specification's ranges | doc/crossings.md |
+| `make mismatch` | the mixer's gain and intercept over 8 fixed-seed mismatch samples at slow_cold and at ss, 1.08 V, 85 C, against the limits and the design targets | doc/mismatch.md |
 | `make pictures` | the layout pictures | doc/layout_*.png |
 | `make datasheet` | every bench that a row uses at its corners, the model bench at tt, and the datasheet's curves (signoff/datasheet/datasheet.toml) at tt | doc/datasheet.md, doc/datasheet_*.png |
 
@@ -97,7 +98,7 @@ Other needs: ngspice 45, OpenVAF, Magic and KLayout with the IHP SG13G2 kit unde
 | `layout/` | Magic Tcl scripts that draw the transconductor and the multiplier, and the KLayout scripts that finish their GDS and draw their pictures |
 | `model/` | the Verilog-A model of the mixer |
 | `metrolinear/` | spectrum and intercept code, the noise-figure formula, the error budget, the model bench and the datasheet generator |
-| `signoff/` | the mixer's sign-off configuration with its locked limits, each drawn block's own analog configuration, the crossings' and the datasheet's configurations, and the pending list |
+| `signoff/` | the mixer's sign-off configuration with its locked limits, each drawn block's own analog configuration, the crossings, mismatch and datasheet configurations, and the pending list |
 | `doc/` | the datasheet, the design review, the budget, the design notes and the layout pictures (made by `make pictures`) |
 
 ## Ports of mlm_mixer
