@@ -64,14 +64,14 @@ XCCM4 VCM VSS cap_cmim w=58u l=58u
 XMBC VBP ncas nbp VSS sg13_lv_nmos w=7.5u l=0.5u ng=3 ; cascode, as XM2C
 XMBS nbp ngm VSS VSS sg13_lv_nmos w=7.5u l=2u ng=3 ; 0.375 I_GM
 XMBQ VBP nq VSS VSS sg13_lv_nmos w=5u l=2u ng=2 ; 0.5 I_Q
-XMBR VBP VBP VDD VDD sg13_lv_pmos w=10u l=0.5u ng=1 ; one output source finger, so the sources carry 30 times
+XMBR VBP VBP VDD VDD sg13_lv_pmos w=30u l=0.5u ng=3 ; three output source fingers, so the sources carry 30 times
 XCBP VBP VDD cap_cmim w=36u l=36u ; 2 pF, holds VBP against the output swing on the source drains
 
 * WEAK INVERSION PMOS GATE
 * A copy of the R plus MP branch hangs from VCM, so MP carries a mirrored
 * current rather than one set exponentially by an absolute voltage.
-XRPG VCM SPG VSS rppd w=1u l=64u b=0 ; 8 R
-XRLG VDD SPG VSS rppd w=0.5u l=174u b=0 ; 8 times the branch lift resistor, so SPG is lifted as SP is
+XRPG VCM SPG VSS rppd w=1u l=160u b=0 ; 8 R
+XRLG VDD SPG VSS rppd w=0.5u l=120u b=0 ; 8 times the branch lift resistor, so SPG is lifted as SP is
 XMPG VPG VPG SPG VDD sg13_lv_pmos w=12u l=0.13u ng=3 ; MP at 1/8, 4 um fingers
 XMPGC VPG ncas npg VSS sg13_lv_nmos w=0.75u l=0.5u ng=1
 XMPGS npg ngm VSS VSS sg13_lv_nmos w=0.75u l=2u ng=1 ; I_GM / 27, so MP carries about 8 uA at tt
@@ -82,7 +82,7 @@ XCPG VPG VSS cap_cmim w=36u l=36u ; 2 pF, an RF ground for the MP gates
 * resistor from the supply into a diode, is sunk from VCM, so the MN replica keeps its own
 * current over the supply range. The diode sits about 0.2 V below SP, so the copy gets the
 * lift's supply slope from a lower resistance, and XMLQ takes the excess back out as I_Q.
-XRLS VDD NLS VSS rppd w=1u l=22.9u b=0 ; 6.0 kohm, the two branches and the VPG replica in one
+XRLS VDD NLS VSS rppd w=1u l=14u b=0 ; 3.7 kohm, the two branches and the VPG replica in one
 XMLD NLS NLS VSS VSS sg13_lv_nmos w=20u l=2u ng=8 ; long and wide, so the copy matches to about 1 uA
 XMLK VCM NLS VSS VSS sg13_lv_nmos w=20u l=2u ng=8
 XMLQ NLS nq VSS VSS sg13_lv_nmos w=10u l=2u ng=4 ; I_Q, as XMNQ

@@ -3,7 +3,7 @@
 * LO TERMINATION
 * Across the pins it sets the LO swing at the gates, which keeps nodes A and B within the
 * window that MN and the switches both need.
-XRLO LOP LON VSS rppd w=4u l=2.5u b=0 ; 200 ohm, keeps two thirds of the LO swing at the gates
+XRLO LOP LON VSS rppd w=4u l=1.5u b=0 ; 120 ohm, keeps 55 % of the LO swing, tuned on the extracted core
 
 * LO QUAD
 * Wide enough for moderate inversion, so the switches stay hard with the halved LO and

@@ -5,7 +5,7 @@ set quad_unit     {w 4 l 0.2 nf 8}     ;# XM1..XM4, 128u/0.2u ng=32, four units 
 set source_unit   {w 10 l 0.5 nf 15}   ;# XMOP, XMON, 900u/0.5u ng=90, six units each
 set follower_unit {w 2 l 0.13 nf 1}    ;# XMFA, XMFB, 4u/0.13u ng=2, two units each
 set load_unit     {w 1 l 1.67}         ;# XR0P, XR0N, 2u/1.67u, two 1u strips in parallel each
-set termination   {w 4 l 2.5}          ;# XRLO, 200 ohm
+set termination   {w 4 l 1.5}          ;# XRLO, 120 ohm
 set filter_unit   {w 36 l 36}          ;# XCOP, XCON, 2 pF
 
 # PATTERNS
