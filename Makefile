@@ -60,8 +60,9 @@ budget: venv
 # Each block's shortest bench at the crossings that the sign-off corners do not reach. The
 # table is written whether or not a row is missed there, and the target then fails if one was.
 CROSSING_BENCHES = reference buffer transconductor core mixing twotone
+CROSSING_JOBS ?= $(shell nproc)
 crossings: venv layout
-	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) -j $(shell nproc) --out build/signoff/crossings; \
+	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) -j $(CROSSING_JOBS) --out build/signoff/crossings; \
 	status=$$?; \
 	test -f build/signoff/crossings/spec/table.md || exit 1; \
 	{ echo "# Crossings"; echo; \
