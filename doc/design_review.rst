@@ -4,10 +4,12 @@ Design review
 The plan was reviewed before design work began, and a second reading of it
 raised four more cases (S1 to S4). The revised plan after the first cut was
 read again against the landed netlists (R12 to R16), and more cases came
-from the first cut, the drawn core and the model (F1 to F10). Each case below was worked through the
-plan and, where the first-cut circuit now exists, checked by the shortest
-simulation that shows it. Figures come from the schematic netlists in
-``signoff run signoff/mixer.toml`` unless a row names another run.
+from the first cut, the drawn core and the model (F1 to F10). The drawn core
+was then measured again (R17 to R24). Each case below was worked through the
+plan and, where the circuit now exists, checked by the shortest simulation
+that shows it. Figures come from ``signoff run signoff/mixer.toml``, in which
+the transconductor and the multiplier are extracted and the bias and IF
+buffer are schematics, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -29,9 +31,12 @@ simulation that shows it. Figures come from the schematic netlists in
      - A follower that carries the quad's DC has so much gm that alpha falls
        to 0.2 at slow_cold.
      - blocks conv_gain
-     - PMOS sources on A and B carry about 0.8 mA each at tt. The followers
-       carry about 30 uA at LO balance.
-     - mixing at every corner (conv_gain row), budget alpha
+     - PMOS sources on the core outputs take the part of the quad current
+       that the loads cannot, and the followers only hold A and B near the
+       LO crossover. At the tt operating point the sources carry 0.79 mA
+       each and the followers 35 uA (``make budget``, schematic).
+     - mixing at every corner (conv_gain row), budget alpha and operating
+       point
    * - R3
      - Node A moves against the MN gate with the RF current, which the MN
        saturation row left out.
@@ -49,23 +54,28 @@ simulation that shows it. Figures come from the schematic netlists in
      - Nulling g3 from a small-signal fit is not enough at -15 dBm, because
        the PMOS fifth-order term is nearly as large.
      - costs margin
-     - R and MP were chosen from -15 dBm two-tone runs of the whole mixer.
-       The optimum found with the drains held at a fixed voltage made the
-       mixer worse, so R was raised to 2.1 kohm.
-     - twotone, budget coefficient table (g1 to g5), model_iip3 (pending)
+     - R and MP were chosen from -15 dBm two-tone runs of the whole mixer,
+       not from a fit with the drains held. R is now 5.2 kohm, and on the
+       extracted core R and MP's current move the intercept by under
+       0.15 dB (intercept tuning note).
+     - twotone, budget coefficient table (g1 to g5), model bench
+       (model_iip3)
    * - R6
      - With a constant-gm current MN's overdrive falls to 0.10 to 0.18 V at
        slow_cold.
      - costs margin
-     - MN is 48/0.2 um at 2.2 mA, and the budget prints its overdrive at every
-       corner.
-     - budget MN table, twotone at slow_cold
+     - MN is 96/0.13 um at 1.82 mA at tt, and the budget prints its
+       overdrive at every corner: 0.15 to 0.17 V, so the 0.22 V target is
+       missed. The node A level, not the overdrive, limits MN, so its
+       saturation over the whole LO cycle is judged instead.
+     - budget operating point table, own row mn_saturation at every corner
+       and at the crossings (``make crossings``)
    * - R7
      - A constant-gm quad current spreads the load drop about three times.
      - blocks conv_gain and iip3
      - The quad share comes partly from I_Q, whose drop on rppd spreads 1.12
        times over the corners and listed crossings.
-     - mixing and twotone at fast_hot, reference bench, crossing runs (pending)
+     - mixing and twotone at fast_hot, reference bench, ``make crossings``
    * - R8
      - The LO start steps the core common mode, and a slow IF coupling leaves
        part of the step in the record.
@@ -113,17 +123,23 @@ simulation that shows it. Figures come from the schematic netlists in
      - The LO lifts nodes A and B at each LO peak until MP has too little
        source-drain voltage to stay in weak-inversion saturation.
      - costs margin
-     - Holds. MP keeps only 47 mV at tt (56 to 61 mV at the other corners)
-       under the two tones. Holding the quad off at crossover was simulated
-       and moved the signal current into the followers, costing gain and
-       IIP3, so it was not taken. Still open.
-     - own row mp_headroom (pending)
+     - Fixed. The branch lift raises SP and SN above the node A crest, and
+       MP keeps 285 to 335 mV under the two tones over the three corners
+       (``signoff sim signoff/mixer.toml mixing twotone noise --samples 0``,
+       extracted core). Its margin over 4 kT/q is judged at the crossings
+       too.
+     - own rows mp_headroom and mp_saturation, ``make crossings``
    * - S3
      - The quad's DC per node is set from the IF swing, but it must carry the
        larger RF peak current, so it reaches zero near the envelope peaks.
      - blocks iip3
-     - Holds at slow_cold, where the least quad current is 0.6 % of its mean.
-       The reference spread part is fixed, as in R7. Still open.
+     - Holds at slow_cold. The row now reads the current of the
+       multiplier's A and B ports on the extracted core (quad, follower and
+       the port's capacitance): 0.25, 0.16 and 0.36 of its mean at tt,
+       slow_cold and fast_hot, in the run named in S2. The quad switches'
+       own current, read on the schematic by ``make budget``, falls lower,
+       because the tuned branch drives MN harder at its troughs while the
+       intercept rises. Still open.
      - own row quad_current (pending)
    * - S4
      - The start-up rows watched only the reference current and compared it

@@ -74,13 +74,13 @@ XRPG VCM SPG VSS rppd w=1u l=160u b=0 ; 8 R
 XRLG VDD SPG VSS rppd w=0.5u l=120u b=0 ; 8 times the branch lift resistor, so SPG is lifted as SP is
 XMPG VPG VPG SPG VDD sg13_lv_pmos w=12u l=0.13u ng=3 ; MP at 1/8, 4 um fingers
 XMPGC VPG ncas npg VSS sg13_lv_nmos w=0.75u l=0.5u ng=1
-XMPGS npg ngm VSS VSS sg13_lv_nmos w=0.75u l=2u ng=1 ; I_GM / 27, so MP carries about 8 uA at tt
+XMPGS npg ngm VSS VSS sg13_lv_nmos w=0.75u l=2u ng=1 ; I_GM / 27, so MP carries 9.3 uA at tt
 XCPG VPG VSS cap_cmim w=36u l=36u ; 2 pF, an RF ground for the MP gates
 
 * LIFT RETURN
 * The branch lift currents enter VCM through the termination. A copy of them, set by a
 * resistor from the supply into a diode, is sunk from VCM, so the MN replica keeps its own
-* current over the supply range. The diode sits about 0.2 V below SP, so the copy gets the
+* current over the supply range. The diode sits well below SP, so the copy gets the
 * lift's supply slope from a lower resistance, and XMLQ takes the excess back out as I_Q.
 XRLS VDD NLS VSS rppd w=1u l=14u b=0 ; 3.7 kohm, the two branches and the VPG replica in one
 XMLD NLS NLS VSS VSS sg13_lv_nmos w=20u l=2u ng=8 ; long and wide, so the copy matches to about 1 uA

@@ -8,20 +8,20 @@ XRLO LOP LON VSS rppd w=4u l=1.5u b=0 ; 120 ohm, keeps 55 % of the LO swing, tun
 * LO QUAD
 * Wide enough for moderate inversion, so the switches stay hard with the halved LO and
 * present a low impedance to MN's drains.
-XM1 OUTP LOP IA VSS sg13_lv_nmos w=128u l=0.2u ng=32 ; 1.1 mA each at balance, 4 um fingers like the VLO replica
+XM1 OUTP LOP IA VSS sg13_lv_nmos w=128u l=0.2u ng=32 ; 0.89 mA each at balance at tt, 4 um fingers like the VLO replica
 XM2 OUTN LON IA VSS sg13_lv_nmos w=128u l=0.2u ng=32
 XM3 OUTP LON IB VSS sg13_lv_nmos w=128u l=0.2u ng=32
 XM4 OUTN LOP IB VSS sg13_lv_nmos w=128u l=0.2u ng=32
 
 * FOLLOWERS
-XMFA VDD VFOL IA VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; about 20 uA at LO balance, off near the LO peaks
+XMFA VDD VFOL IA VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; 35 uA at LO balance at tt, off near the LO peaks
 XMFB VDD VFOL IB VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
 * OUTPUT SOURCES
 * The whole MN current flows through the quad, and these sources take the part that the
 * loads cannot, so the quad current stays high while the outputs sit high enough for the
 * switches to stay saturated at the LO peaks.
-XMOP OUTP VBP VDD VDD sg13_lv_pmos w=900u l=0.5u ng=90 ; about 0.8 mA, three times wider for saturation margin at the output crest
+XMOP OUTP VBP VDD VDD sg13_lv_pmos w=900u l=0.5u ng=90 ; 0.79 mA at tt, three times wider for saturation margin at the output crest
 XMON OUTN VBP VDD VDD sg13_lv_pmos w=900u l=0.5u ng=90
 
 * LOADS

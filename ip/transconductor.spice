@@ -6,7 +6,7 @@ XRTN RFN VCM VSS rppd w=8u l=1.27u b=0
 
 * MAIN PAIR
 * L = 0.13 um puts VCM near 0.6 V at a low saturation voltage, which node A needs over the LO cycle.
-XMNP IA RFP VSS VSS sg13_lv_nmos w=96u l=0.13u ng=24 ; 2.2 mA and 19 mS at tt, 4 um fingers like the VCM replica
+XMNP IA RFP VSS VSS sg13_lv_nmos w=96u l=0.13u ng=24 ; 1.82 mA at tt, 19 mS with MP, 4 um fingers like the VCM replica
 XMNN IB RFN VSS VSS sg13_lv_nmos w=96u l=0.13u ng=24
 
 * DERIVATIVE SUPERPOSITION BRANCHES
@@ -15,7 +15,7 @@ XMNN IB RFN VSS VSS sg13_lv_nmos w=96u l=0.13u ng=24
 * their third-order currents, of opposite sign, subtract.
 XRP RFP SP VSS rppd w=1u l=20u b=0 ; 5.2 kohm, sized on the whole mixer so MP pre-distorts the core's compression
 XRN RFN SN VSS rppd w=1u l=20u b=0
-XMPP IB VPG SP VDD sg13_lv_pmos w=96u l=0.13u ng=24 ; weak inversion at about 8 uA, wide so that I stays well below its specific current
+XMPP IB VPG SP VDD sg13_lv_pmos w=96u l=0.13u ng=24 ; weak inversion at 9.3 uA at tt, wide so that I stays well below its specific current
 XMPN IA VPG SN VDD sg13_lv_pmos w=96u l=0.13u ng=24
 
 * BRANCH LIFT

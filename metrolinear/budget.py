@@ -43,6 +43,8 @@ NAMES = {
     "quad_b1":         ("mlm_multiplier",     "device",   "XM3"),     # source IB
     "quad_b2":         ("mlm_multiplier",     "device",   "XM4"),
     "load_p":          ("mlm_multiplier",     "device",   "XR0P"),    # VDD to OUTP
+    "follower_a":      ("mlm_multiplier",     "device",   "XMFA"),    # VDD to IA
+    "source_p":        ("mlm_multiplier",     "device",   "XMOP"),    # VDD to OUTP
 }
 OWNERS = {"mlm_transconductor": "transconductor", "mlm_multiplier": "multiplier"}
 
@@ -750,6 +752,9 @@ def operating_point(corner, devices):
             names.append(f"quad{index}")
         control.append(f"let load_p = -{corner.device('load_p', 'ibody')}")
         names.append("load_p")
+        for role in ("branch_p", "follower_a", "source_p"):
+            control.append(f"let {role} = {corner.device(role)}")
+            names.append(role)
     for role in BLOCKS:
         instance = name(role).lower()
         control.append(f"let supply_{instance} = i(v.xdut.vsupply_{instance})")
@@ -1169,6 +1174,10 @@ def overdrive_figures(point):
         "vdss_v": point["mnp_vdss"],
         "saturation_margin_v": point["mnp_vds"] - point["mnp_vdss"],
         "ids_ma": 1e3 * point["mnp_ids"],
+        "switch_ma": 1e3 * point["quad1"],
+        "branch_ua": 1e6 * abs(point["branch_p"]),
+        "follower_ua": 1e6 * point["follower_a"],
+        "source_ma": 1e3 * abs(point["source_p"]),
     }
 
 
@@ -1457,8 +1466,8 @@ TABLES = [
          ("commutation", "Commutation factor, Gc / (alpha Gm R0 A_buf)"),
          ("gs_db", "Gain from the source voltage (dB)"),
      ]),
-    ("overdrive", "MN operating point",
-     "XMNP at the whole-mixer operating point with the LO at balance.",
+    ("overdrive", "Operating point",
+     "XMNP, and the devices that share its current, at the whole-mixer operating point with the LO at balance.",
      [("Netlist", "device")], [
          ("vgs_v", "VGS (V)"),
          ("vth_v", "vth (V)"),
@@ -1467,6 +1476,10 @@ TABLES = [
          ("vdss_v", "vdss (V)"),
          ("saturation_margin_v", "VDS - vdss (V)"),
          ("ids_ma", "Drain current (mA)"),
+         ("switch_ma", "Quad switch XM1 (mA)"),
+         ("branch_ua", "PMOS branch XMPP (uA)"),
+         ("follower_ua", "Follower XMFA (uA)"),
+         ("source_ma", "Output source XMOP (mA)"),
      ]),
     ("headroom", "Headroom under two tones",
      "Whole mixer with the LO running and two tones of -15 dBm each, over 55 to 95 ns. Minima and maxima cover both sides.",
