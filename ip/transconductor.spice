@@ -21,7 +21,7 @@ XMPN IA VPG SN VDD sg13_lv_pmos w=96u l=0.13u ng=24
 * BRANCH LIFT
 * A current from the supply lifts SP and SN above VCM. The current returns through the
 * termination, and mlm_bias sinks the same amount from VCM.
-XRLP VDD SP VSS rppd w=1u l=30u b=0 ; 7.9 kohm, keeps MP's source-drain voltage over 4 kT/q at ff, 1.08 V, 85 C
-XRLN VDD SN VSS rppd w=1u l=30u b=0
+XRLP VDD SP VSS rppd w=0.5u l=15u b=0 ; 7.9 kohm, keeps MP's source-drain voltage over 4 kT/q at ff, 1.08 V, 85 C
+XRLN VDD SN VSS rppd w=0.5u l=15u b=0
 
 .ends mlm_transconductor

@@ -9,8 +9,8 @@ set rt_w 8.0           ;# XRTP, XRTN, 50 ohm termination
 set rt_l 1.27
 set rb_w 1.0           ;# XRP, XRN, branch resistor R
 set rb_l 20.0
-set rl_w 1.0           ;# XRLP, XRLN, branch lift, drawn as two strips each
-set rl_l 30.0
+set rl_w 0.5           ;# XRLP, XRLN, branch lift, one strip each
+set rl_l 15.0
 
 # DC WIDTHS (um)
 set node_bus 1.5       ;# IA and IB on Metal4, doubled on Metal5 where they carry 2.9 mA
@@ -145,7 +145,7 @@ set mp_unit [generate sg13_lv_pmos w $mp_fw l $mp_l nf $mp_nf {*}$mos {*}$mp_via
 set mp_dummy [generate sg13_lv_pmos w $mp_fw l $mp_l nf 2 {*}$mos {*}$mp_vias]
 set rt [generate rppd w $rt_w l $rt_l bar 0 guard 0]
 set rb [generate rppd w $rb_w l $rb_l bar 0 guard 0]
-set rl [generate rppd w $rl_w l [expr {$rl_l / 2}] bar 0 guard 0]
+set rl [generate rppd w $rl_w l $rl_l bar 0 guard 0]
 
 set mn_half [expr {$mn_nf * $mn_pitch / 2 + 0.15}]
 set mn_dummy_half [expr {$mn_pitch + 0.15}]
@@ -169,7 +169,7 @@ set mn_x [row [expr {$axis - $mn_span / 2}] $mn_widths]
 set right [expr {[lindex $mp_x end] + $mp_dummy_half + 3.0}]
 
 # Heights from the bottom: VSS rail, MN row, C1 buses, MP row, n-well tie, C2 buses, and
-# the four strips of the branch lift at a 2 um pitch.
+# the two strips of the branch lift at a 2 um pitch.
 # IA and IB lie on either side of the gate buses, so each runs beside the gate of its own
 # side only and the crossed gate-drain couplings stay equal and small.
 set mn_y [expr {2.8 + $mn_fw / 2 + 0.095}]
@@ -185,8 +185,8 @@ lassign [bands $mp_y $mp_fw] mp_d0 mp_d1 mp_s0 mp_s1 mp_g0 mp_g1
 set tie [list [expr {$mp_g1 + 0.4}] [expr {$mp_g1 + 1.0}]]
 set bus_sp [list [expr {[lindex $tie 1] + 0.5}] [expr {[lindex $tie 1] + 1.0}]]
 set bus_sn [list [expr {[lindex $tie 1] + 1.4}] [expr {[lindex $tie 1] + 1.9}]]
-set lift_y [lmap k {0 1 2 3} {expr {[lindex $bus_sn 1] + 1.4 + 2.0 * $k}}]
-set top [expr {[lindex $lift_y end] + 1.0}]
+set lift_y [lmap k {0 1} {expr {[lindex $bus_sn 1] + 1.4 + 2.0 * $k}}]
+set top [expr {[lindex $lift_y end] + 2.0}]
 
 # MN ROW
 # XMNP (P) and XMNN (N) as ABBA, with a shorted dummy at each end.
@@ -283,29 +283,31 @@ riser $rp_x [expr {$rb_y + $rb_pad}] [mid {*}$bus_sp] 0.15
 riser $rn_x [expr {$rb_y + $rb_pad}] [mid {*}$bus_sn] 0.15
 
 # BRANCH LIFT
-# Strips lie across the top as P N N P, away from the RF buses, and each pair is joined at
-# its right end: N on M1 between its neighbours, P on M3 over them. At the left end VDD
-# comes down on M3 to the n-well tie, and SP and SN drop onto their buses.
-set rl_head [expr {$rl_l / 4 + 0.24}]
+# One strip per side, so the lift has no inner node: an inner node between two rppd strips
+# left the DC operating point singular at slow_cold. SP and SN drop onto their buses at the
+# left ends. The right ends are joined on M1 and M2, and VDD comes back over the strips on
+# M2, under the VPG pin, and down to the n-well tie at the left on M3. The narrow strips'
+# own end pads are below the Metal2 area rule, so each end gets a larger pad.
+set rl_head [expr {$rl_l / 2 + 0.24}]
 set lift_left [expr {$mp_left + 3.6}]
 set lift_right [expr {$lift_left + 2 * $rl_head}]
 foreach y $lift_y { place $rl [mid $lift_left $lift_right] $y 90 }
-lassign $lift_y lp0 ln0 ln1 lp1
+lassign $lift_y lp ln
+set vdd_y [expr {$ln + 1.2}]
+foreach x [list $lift_left $lift_right] {
+    foreach y $lift_y { rect m2 [expr {$x - 0.3}] [expr {$y - 0.25}] [expr {$x + 0.3}] [expr {$y + 0.25}] }
+}
 
-rect m1 [expr {$lift_right - 0.145}] $ln0 [expr {$lift_right + 0.145}] $ln1
-rect m3 [expr {$lift_right - 0.15}] [expr {$lp0 - 0.25}] [expr {$lift_right + 0.15}] [expr {$lp1 + 0.25}]
-via via2 $lift_right $lp0 0.15
-via via2 $lift_right $lp1 0.15
-
-rect m1 [expr {$lift_left - 0.145}] $ln1 [expr {$lift_left + 0.145}] $lp1
-rect m2 [expr {$lift_left - 1.75}] [expr {$ln1 - 0.15}] $lift_left [expr {$ln1 + 0.15}]
-rect m3 [expr {$lift_left - 1.75}] [expr {[mid {*}$tie] - 0.25}] [expr {$lift_left - 1.45}] [expr {$ln1 + 0.25}]
-via via2 [expr {$lift_left - 1.6}] $ln1 0.15
+rect m1 [expr {$lift_right - 0.145}] $lp [expr {$lift_right + 0.145}] $ln
+rect m2 [expr {$lift_right - 0.15}] $ln [expr {$lift_right + 0.15}] [expr {$vdd_y + 0.15}]
+rect m2 [expr {$lift_left - 1.75}] [expr {$vdd_y - 0.15}] [expr {$lift_right + 0.15}] [expr {$vdd_y + 0.15}]
+rect m3 [expr {$lift_left - 1.75}] [expr {[mid {*}$tie] - 0.25}] [expr {$lift_left - 1.45}] [expr {$vdd_y + 0.25}]
+via via2 [expr {$lift_left - 1.6}] $vdd_y 0.15
 via via2 [expr {$lift_left - 1.6}] [mid {*}$tie] 0.15
 
-riser $lift_left $lp0 [mid {*}$bus_sp] 0.15
-rect m2 [expr {$lift_left - 0.95}] [expr {$ln0 - 0.15}] $lift_left [expr {$ln0 + 0.15}]
-riser [expr {$lift_left - 0.8}] $ln0 [mid {*}$bus_sn] 0.15
+riser $lift_left $lp [mid {*}$bus_sp] 0.15
+rect m2 [expr {$lift_left - 0.95}] [expr {$ln - 0.15}] $lift_left [expr {$ln + 0.15}]
+riser [expr {$lift_left - 0.8}] $ln [mid {*}$bus_sn] 0.15
 
 # BUSES
 set gate_end [expr {[lindex $mn_x end-1] + 0.6}]

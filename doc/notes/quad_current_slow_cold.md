@@ -1,14 +1,21 @@
 # Quad current near zero at slow_cold
 
-The own row quad_current asks that the least quad current of node A stay above a fifth of its mean under the two tones. After the core redesign it reads 0.18, 0.06 and 0.32 at tt, slow_cold and fast_hot on the schematic.
+The own row quad_current asks that the least current of node A or B stay above a fifth of its mean under the two tones, so the quad never starves at the envelope peaks.
 
-Cause: the quad now carries the whole MN current, but MN itself is driven nearly to cut-off at the two-tone peaks at slow_cold, where its gm per unit of current is highest (1.75 mA of DC against a peak of 1.5 mA).
+## Measurement on the extracted core
 
-What was tried, with the row's figure at slow_cold:
-- first cut, quad fed from I_Q after the sources on nodes A and B: 0.0063;
-- MN fed with a larger I_Q share, 16 % more current at slow_cold: 0.076, with 0.6 to 1.1 dB less intercept because node A then sat lower against MN's saturation voltage;
-- MN narrowed to 72/0.13 um at the same current, for more overdrive: 0.08, with 0.5 dB less gain at fast_hot.
+The drawn multiplier's switches are renumbered after extraction, but IA and IB are nets of the top cell. The two-tone bench therefore drives a copy of the top with 0 V sources between the transconductor and the multiplier, and the row reads the current through them. That current is the quad's plus the follower's plus the charging current of the port's capacitance, so it reads higher than the switches' channel current. On the schematic at tt, on the core before the LO termination was tuned, the port read 0.23 where the switches' own current read 0.07 (scratch run of the two-tone deck with both probed).
 
-The best is 0.08. More current at slow_cold alone would reach the row, but it moves the node A window that both MN and the switches need, and the intercept, which the row was meant to protect, is already 6.4 dBm there. The row stays pending. Note also that on the extracted multiplier the quad's switches are renumbered, so the two-tone bench cannot read this figure; the budget reads it on the schematic.
+## Attempts on the present core
 
-Figures are from scratch copies of the schematic with the two-tone deck that `signoff sim` wrote.
+Each on the extracted blocks at slow_cold, scratch copies of the two-tone deck that `signoff sim signoff/mixer.toml twotone` wrote:
+
+| Attempt | quad_current | IIP3 (dBm) |
+|---|---|---|
+| Core as kept (120 ohm LO termination, MN at 1.48 mA) | 0.163 | +6.72 |
+| MN's current about 4 % higher (lift return resistor 16 um) | 0.166 | +6.61 |
+| MP's current a third lower | 0.164 | +6.71 |
+
+Cause: MN is driven close to cut-off at the two-tone peaks at slow_cold, where its gm per unit of current is highest. The branch tuned for the intercept makes the transconductor more expansive, which deepens those troughs while the intercept rises, so the row and the intercept pull apart. More MN current moves the node A window that MN and the switches both need. The row stays pending with its best figure, 0.166 at slow_cold. It reads 0.25 at tt and 0.36 at fast_hot.
+
+The first cut and the first drawn core were tried three times before (0.0063, 0.076 and 0.08 at slow_cold, switch current on the schematic), on circuits that no longer exist.
