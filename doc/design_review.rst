@@ -109,7 +109,11 @@ buffer are schematics, unless a row names another run.
        bench (about 5 minutes per corner) and its coupling fault, the whole
        CI run took 1900 s on 8 cores in a clean clone of commit 17fb4d0,
        a little over the 30-minute aim. The fault alone adds about 320 s,
-       because it reruns the model bench at every corner.
+       because it reruns the model bench at every corner. The model bench's single-tone
+       transistor runs were then shortened and the drawn blocks' own
+       configurations moved beside the mixer's in ``.ci/run``: a clean-clone
+       run on commit d4c5846 took 1017 s, before the tuned core's larger
+       multiplier was drawn.
      - ``.ci/run`` wall time
    * - S1
      - The noise formula divides the output term by the pin-referred gain,
@@ -266,7 +270,7 @@ buffer are schematics, unless a row names another run.
    * - F9
      - The model's IIP3 reads below the transistors' (+4.23 against +6.66 dBm
        at tt, +1.98 against +5.73 at slow_cold, +6.20 against +6.31 at
-       fast_hot, extracted core, the datasheet's table run). Its transconductor comes from a DC sweep with the
+       fast_hot, extracted core as first drawn, the datasheet's table run). Its transconductor comes from a DC sweep with the
        drains held, so it lacks the third-order current that MN's drains make
        while A and B swing at twice the LO, which partly cancels the core's.
        The budget's split shows the same shortfall.
@@ -283,3 +287,89 @@ buffer are schematics, unless a row names another run.
        three corners (faults check of ``signoff run signoff/mixer.toml`` in
        CI, extracted core).
      - fault coupling_capacitor
+   * - R17
+     - ss, 1.08 V, 85 C, extracted core, 8 fixed-seed mismatch samples: the
+       IIP3 ran from +2.56 to +5.10 dBm and one sample missed +3 dBm. MN's
+       current was copied from a one-finger VCM replica through a
+       1.66/0.13 um lift-return mirror, so it spread with their mismatch.
+     - blocks iip3 under mismatch
+     - Fixed. The VCM replica is six MN fingers fed from its own PMOS line,
+       which takes one small copy from the reference's gate line, and the
+       lift return is 20/2 um. Over the 8 tt samples the IIP3 sigma fell
+       from 0.38 to 0.11 dB on the core as first drawn, and it is 0.09 dB on
+       the tuned core (``make datasheet``'s table run). ``make mismatch``,
+       run on commit ee6fb5f,
+       gives a least IIP3 of +6.33 dBm at slow_cold and +4.93 dBm at the
+       crossing, and a least gain of 4.73 dB there, which misses the 5 dB
+       design target but meets the 4 dB limit.
+     - own rows conv_gain_mismatch and iip3_mismatch at tt, ``make
+       mismatch``, replica note
+   * - R18
+     - tt, schematic: the 1.08 V headroom stack, not the linearized
+       transconductor, held the intercept, and the best design kept in the
+       topology gave +8.80 dBm. The stretch goal is +10 dBm.
+     - blocks iip3_stretch
+     - The LO termination, the DS resistor and lift, the output sources, the
+       output filters and MN's current were tuned on the whole mixer, the
+       last two steps on the extracted blocks. The extracted IIP3 is +8.18,
+       +6.71 and +7.78 dBm at tt, slow_cold and fast_hot, with 5.47, 5.82
+       and 5.36 dB of gain and 14.4 dB of noise figure at tt. The stretch
+       goal is missed: best +8.34 dBm extracted and +9.62 dBm on the
+       schematic, over three recorded attempts and the levers listed in the
+       intercept tuning note.
+     - twotone at every corner (iip3, iip3_stretch), mixing, noise, budget
+       intercept split, intercept tuning note
+   * - R19
+     - Every corner: the model's IIP3 lies 1.5 to 5 dB below the transistors'
+       because the transconductor's common-mode square-law current is
+       missing from it.
+     - blocks model_iip3's meaning
+     - Not fixed here. On the tuned core the model reads +3.73, +1.67 and
+       +6.28 dBm against +8.18, +6.71 and +7.78 dBm (``make datasheet``'s
+       table run). The model is reworked on the circuit that the trim
+       leaves.
+     - model bench (model_iip3)
+   * - R20
+     - twotone: the IF common-mode drift compared spans one 25 MHz beat
+       apart in phase and printed -8 to -12 mV.
+     - misreads a check
+     - Fixed. The beat and its harmonics up to 250 MHz are fitted and
+       removed before the spans are compared. The tuned core drifts by 1.3,
+       2.4 and 0.6 mV at tt, slow_cold and fast_hot.
+     - twotone logs, ``tests/test_spectrum.py``
+   * - R21
+     - The budget divided the load drop by the whole quad current, so R0
+       read 132 to 173 ohm and the commutation factor was inflated about
+       1.7 times. It also said that the transconductor's VDD only biases
+       MP's wells.
+     - misleads the budget
+     - Fixed. R0 takes the current through XR0P (251, 272 and 229 ohm), the
+       quad and load currents are printed apart, and the supply table says
+       that the lift resistors draw from the transconductor's VDD.
+     - budget gain split, ``tests/test_budget.py``
+   * - R22
+     - quad_current was pending as not measurable on the drawn multiplier,
+       and two, not three, attempts had been made on the redesigned core.
+     - pending reason not fully true
+     - The two-tone bench drives a copy of the top with 0 V sources in IA
+       and IB, so the row reads the multiplier's port currents on the
+       extracted core. It stays pending at slow_cold (0.163 against 0.2),
+       with three attempts on the present core, best 0.166.
+     - own row quad_current, quad current note, ``tests/test_bench_top.py``
+   * - R23
+     - ff, 1.08 V, 85 C: MP's margin over 4 kT/q may be used up, and no
+       crossing ran the MN or MP saturation rows.
+     - may block iip3 at a crossing
+     - The rows run at every crossing. MP's margin was 29 mV short at that
+       crossing with the first tuned branch, so the lift resistor was
+       shortened, and no PMOS-fed lift was needed. The least margins are
+       10.4 mV for MN (fast_hot, -40 C, 1.08 V) and 82 mV for MP, in the
+       run on commit ee6fb5f, before the lift was redrawn as one strip.
+     - ``make crossings`` (mn_saturation and mp_saturation rows)
+   * - R24
+     - A fresh clone: ``make main`` exited 1 on a pending row, most of its
+       output was layout-tool start-up, and it never named its table.
+     - misleads a user
+     - Fixed. The main job passes when every failed row is pending, the
+       layout tools write to logs, and the job prints where the table is.
+     - ``make main``, ``tests/test_verdict.py``

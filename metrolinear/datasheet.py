@@ -62,8 +62,8 @@ def retuned(lines, old, new):
 
 def body(stimulus, params=None, sections=None):
     sections = stimulus.sections | (sections or {})
-    chosen = ("SUPPLY", "LO", "RF", "DUT", "IF LOAD")
-    return "\n".join([*(params or stimulus.params), *("\n".join(sections[section]) for section in chosen)])
+    chosen = ("SUPPLY", "LO", "RF", "IF LOAD")
+    return "\n".join([*(params or stimulus.params), stimulus.dut(), *("\n".join(sections[section]) for section in chosen)])
 
 
 # CURVES

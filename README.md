@@ -2,49 +2,48 @@
 
 MetroLinear is a 1.2 V double-balanced down-conversion mixer for IHP SG13G2. It converts a 2.4 GHz RF input with a 2.3 GHz LO to a 100 MHz IF, and is meant for the receive path of a low-power radio, where its input intercept sets the blocker tolerance. The RF stage is linearized by derivative superposition: each strong-inversion NMOS transconductor has a weak-inversion PMOS with a series resistor beside it, and the two third-order terms, of opposite sign, subtract.
 
-The RF input is terminated on chip in 100 ohm and converted to current by the NMOS pair. The whole current flows through two low-impedance nodes (A and B), where small followers hold the level, into a wide LO-driven quad that commutates it into rppd loads. PMOS sources on the core outputs take the part of the DC that the loads cannot, so the outputs sit high enough for the switches to stay saturated at the LO peaks. The LO is terminated in 200 ohm across its pins, which keeps two thirds of its swing at the gates and keeps nodes A and B in the window that MN and the switches both need. AC-coupled PMOS followers drive the IF pins. A beta-multiplier reference with start-up biases every block and sets the RF and LO common modes.
+The RF input is terminated on chip in 100 ohm and converted to current by the NMOS pair. The whole current flows through two low-impedance nodes (A and B), where small followers hold the level, into a wide LO-driven quad that commutates it into rppd loads. PMOS sources on the core outputs take the part of the DC that the loads cannot, so the outputs sit high enough for the switches to stay saturated at the LO peaks. The LO is terminated in 120 ohm across its pins, which keeps 55 % of its swing at the gates and so limits how far nodes A and B follow the LO's crest, inside the window that MN and the switches both need. AC-coupled PMOS followers drive the IF pins. A beta-multiplier reference with start-up biases every block and sets the RF and LO common modes.
 
 ```
  RFP/RFN --[100 ohm, tap to VCM]--> mlm_transconductor --IA/IB--> mlm_multiplier --OUTP/OUTN--> mlm_if_buffer --> IFP/IFN
                                      MN pair, R + MP (crossed)      followers, LO quad, R0,           AC-coupled followers
                                                                     output sources, 2 pF filters
- LOP/LON (on VLO) --[200 ohm across]---------------------------------> quad gates
+ LOP/LON (on VLO) --[120 ohm across]---------------------------------> quad gates
  mlm_bias: VCM (pin), VLO (pin), VPG, VFOL, VBP, VBG, VBN
 ```
 
 ## Results
 
-The transconductor and the multiplier are drawn, and every whole-mixer row takes their extracted netlists (capacitance only); the bias and IF buffer blocks are still schematics, so signoff labels the rows "on the schematic". The extracted figures below are from the datasheet's table run, `signoff sim signoff/mixer.toml mixing twotone noise offset startup model`, on commit e968062, and [doc/datasheet.md](doc/datasheet.md) holds them with its curves. The schematic figures are from `signoff sim signoff/mixer.toml mixing twotone --schematic` on the same schematics. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs).
+The transconductor and the multiplier are drawn, and every whole-mixer row takes their extracted netlists (capacitance only). The bias and IF buffer blocks are still schematics, so signoff labels the rows "on the schematic". The figures below are from the datasheet's table run, `signoff sim signoff/mixer.toml mixing twotone noise offset startup model`, on commit aea8a00 (the circuits of this revision), and [doc/datasheet.md](doc/datasheet.md) holds them with its curves. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Limit | Netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| Conversion gain (dB) | at least 4 | extracted | 6.25 | 6.81 | 5.78 |
-| | | schematic | 6.53 | 7.16 | 5.99 |
-| IIP3, -15 dBm per tone (dBm) | at least +3 | extracted | +6.66 | +5.73 | +6.31 |
-| | | schematic | +6.99 | +6.39 | +6.42 |
-| IF offset, 3 sigma of 24 samples (mV) | within 30 | extracted | 1.6 | | |
-| Start-up from a 1 us ramp (us) | at most 2 | extracted | 1.08 | 1.27 | 0.96 |
-| Start-up from the zero state (us) | at most 2 | extracted | 0.67 | 1.21 | 0.35 |
-| DSB noise figure, .noise estimate (dB) | at most 16 | extracted | 13.8 | | |
-| Supply power (mW) | at most 18 | extracted | 8.1 | | |
-| Model agreement, model gain less the transistors' (dB) | within 1.5 | model on the extracted core | 0.75 | 0.59 | 0.99 |
-| Model IIP3, reported (dBm) | | model on the extracted core | +4.23 | +1.98 | +6.20 |
-| Model input 1 dB compression, stretch (dBm) | at least -8 | model on the extracted core | -4.98 | -7.16 | -3.76 |
-| MP source-drain voltage, least, own row (mV) | at least 100 | extracted | 216 | 271 | 155 |
-| MN drain margin over its saturation voltage, least, own row (mV) | at least 0 | extracted | 28 | 27 | 39 |
-| MP source-drain voltage less 4 kT/q, least, own row (mV) | at least 0 | extracted | 113 | 190 | 32 |
-| Quad current over its mean, least, own row | at least 0.2 | schematic, `make budget` | 0.18 | 0.056 | 0.32 |
+| Conversion gain (dB) | at least 4 | extracted | 5.47 | 5.82 | 5.36 |
+| IIP3, -15 dBm per tone (dBm) | at least +3 | extracted | +8.18 | +6.71 | +7.78 |
+| IIP3 stretch goal (dBm) | at least +10 at tt | extracted | +8.18 (missed) | | |
+| IF offset, 3 sigma of 24 samples (mV) | within 30 | extracted | 2.1 | | |
+| Start-up from a 1 us ramp (us) | at most 2 | extracted | 1.04 | 1.21 | 0.93 |
+| Start-up from the zero state (us) | at most 2 | extracted | 0.24 | 0.32 | 0.21 |
+| DSB noise figure, .noise estimate (dB) | at most 16 | extracted | 14.4 | | |
+| Supply power (mW) | at most 18 | extracted | 8.6 | | |
+| Model agreement, model gain less the transistors' (dB) | within 1.5 | model on the extracted core | 0.73 | 0.60 | 0.94 |
+| Model IIP3, reported (dBm) | | model on the extracted core | +3.73 | +1.67 | +6.28 |
+| Model input 1 dB compression, stretch (dBm) | at least -8 | model on the extracted core | -5.17 | -7.13 | -3.68 |
+| MP source-drain voltage, least, own row (mV) | at least 100 | extracted | 316 | 337 | 287 |
+| MN drain margin over its saturation voltage, least, own row (mV) | at least 0 | extracted | 38 | 34 | 49 |
+| MP source-drain voltage less 4 kT/q, least, own row (mV) | at least 0 | extracted | 213 | 256 | 163 |
+| Port current of node A or B over its mean, least, own row | at least 0.2 | extracted | 0.25 | 0.16 (pending) | 0.36 |
 
-In the same run, a fixed-seed mismatch run of 8 samples at tt (extracted) gives a gain from 5.60 to 6.89 dB and an IIP3 from +5.74 to +6.82 dBm, against the same limits. At the four crossings of supply and temperature at each corner, and at seven crossings of process, passives, supply and temperature, the least gain is 5.03 dB and the least IIP3 +4.12 dBm ([doc/crossings.md](doc/crossings.md), `make crossings`, extracted).
+In the same run, 8 fixed-seed mismatch samples at tt give a gain from 5.14 to 5.74 dB and an IIP3 from +7.98 to +8.26 dBm (sigma 0.09 dB, against 0.38 dB before the VCM replica was enlarged). `make mismatch` ([doc/mismatch.md](doc/mismatch.md)) gives, over 8 samples each, a least IIP3 of +6.33 dBm at slow_cold and +4.93 dBm at ss, 1.08 V, 85 C, and a least gain of 5.46 and 4.73 dB there. `make crossings` ([doc/crossings.md](doc/crossings.md)) gives a least gain of 4.70 dB and a least IIP3 of +5.54 dBm over the supply and temperature crossings of each corner and seven crossings of process, passives, supply and temperature, with MN's and MP's saturation margins held at every one. Both were run on commit ee6fb5f, before the branch lift was redrawn as one strip, which moved the nominal gain and IIP3 by under 0.01 dB.
 
-The model's gain is 0.6 to 1.0 dB above the transistors' at every corner, and its IIP3 0.1 to 3.8 dB below theirs, because the transconductor's DC sweep holds the drains still and so lacks the third-order current that MN makes while A and B swing at twice the LO. The IIP3 stretch goal (+10 dBm at tt) is missed. The quad current row is not measured on the drawn multiplier, whose switches are renumbered after extraction, and stays pending with its schematic figure. The error budget, with the intercept split by block at each corner, is in [doc/budget.md](doc/budget.md). What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+The IIP3 stretch goal of +10 dBm at tt is missed. Its best figure is +8.34 dBm extracted and +9.62 dBm on the schematic, and the attempts are in [doc/notes/intercept_whole_mixer.md](doc/notes/intercept_whole_mixer.md). The model's gain is 0.60 to 0.94 dB above the transistors' at every corner, and its IIP3 1.5 to 5 dB below theirs, because the transconductor's common-mode square-law current is not in the model. The port-current row reads the quad's, the follower's and the port capacitance's current through 0 V sources in a copy of the top, and it stays pending at slow_cold. The error budget, with the intercept split by block at each corner, is in [doc/budget.md](doc/budget.md) (`make budget`, schematic). What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 | Drawn block | Own row | Limit | tt | slow_cold | fast_hot | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|---|---|---|
-| mlm_transconductor | transconductance per side at 2.4 GHz (mS) | at least 10 | 16.91 | 13.09 | 21.08 | 1554 | 183 |
-| mlm_multiplier | conversion gain from the driving gates to the outputs (dB) | at least 5.4 | 7.85 | 6.66 | 8.26 | 8032 | 663 |
+| mlm_transconductor | transconductance per side at 2.4 GHz (mS) | at least 10 | 19.34 | 14.98 | 23.85 | 1525 | 176 |
+| mlm_multiplier | conversion gain from the driving gates to the outputs (dB) | at least 5.4 | 7.52 | 6.46 | 7.72 | 8032 | 662 |
 
-The block figures are extracted, from `signoff run -j 2 signoff/transconductor.toml` and `signoff run -j 2 signoff/multiplier.toml` on commit ea04659, which also pass the kit's DRC deck and LVS. They have the device sizes of the intercept redesign (XRP and XRN of 5.2 kohm, lift resistors of 7.9 kohm, a 200 ohm XRLO, 900 um output sources and 2 pF filters), while the whole-mixer figures above were taken before them. The transconductor bench still stands in for the bias block and the multiplier with their former sizes. The pictures are [doc/layout_transconductor.png](doc/layout_transconductor.png) and [doc/layout_multiplier.png](doc/layout_multiplier.png).
+The block figures are extracted, from `signoff run signoff/transconductor.toml` on commit aea8a00 and `signoff run signoff/multiplier.toml` on commit 5b3b69e, which also pass the kit's DRC deck and LVS. The pictures are [doc/layout_transconductor.png](doc/layout_transconductor.png) and [doc/layout_multiplier.png](doc/layout_multiplier.png).
 
 ## Model
 

@@ -49,7 +49,7 @@ The benches drive RF from a differential 100 ohm source that rides on VCM, and i
 
 | Run | Command | Netlist |
 |---|---|---|
-| table | `signoff sim signoff/mixer.toml mixing twotone noise offset startup model -j 6 --out build/signoff/datasheet_table` | extracted core |
+| table | `signoff sim signoff/mixer.toml mixing twotone noise offset startup model -j 8 --out build/signoff/datasheet_table` | extracted core |
 | model | `signoff sim signoff/mixer.toml model --corner tt --out build/signoff/datasheet_model` | extracted core, then the Verilog-A model |
 | curves | `signoff sim signoff/datasheet/datasheet.toml curves --corner tt --out build/signoff/datasheet_curves` | extracted core |
 
@@ -59,24 +59,24 @@ Every value below comes from the table run. Source and status are as signoff's t
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
-| `function_tt` | at least 4 | dB | 6.25 |  |  | extracted core | met on the schematic |
-| `conv_gain` | at least 4 | dB | 6.25 | 6.81 | 5.78 | extracted core | met on the schematic |
-| `iip3` | at least 3 | dBm | 6.66 | 5.73 | 6.31 | extracted core | met on the schematic |
-| `iip3_stretch` | at least 10, stretch | dBm | 6.66 |  |  | extracted core | missed on the schematic (stretch) |
-| `if_offset` | -30 to 30 | mV | -1.57 to 1.27 (3sigma of 24 samples) |  |  | extracted core | met on the schematic |
-| `startup` | at most 2 | us | 1.08 | 1.27 | 0.962 | extracted core | met on the schematic |
-| `startup_zero` | at most 2 | us | 0.673 | 1.21 | 0.347 | extracted core | met on the schematic |
-| `nf_dsb` | at most 16 | dB | 13.8 |  |  | extracted core | met on the schematic |
-| `power` | at most 18 | mW | 8.11 |  |  | extracted core | met on the schematic |
-| `model_agreement` | at most 1.5 | dB | 0.754 | 0.591 | 0.995 | model (fitted on the extracted core) | met on the schematic |
-| `model_iip3` | reported | dBm | 4.23 | 1.98 | 6.20 | model (fitted on the extracted core) | measured on the schematic (stretch) |
-| `model_p1db` | at least -8, stretch | dBm | -4.98 | -7.16 | -3.76 | model (fitted on the extracted core) | met on the schematic (stretch) |
-| `mp_headroom` | at least 100 | mV | 216 | 271 | 155 | extracted core | met on the schematic |
-| `mn_saturation` | at least 0 | mV | 28.4 | 26.6 | 39.1 | extracted core | met on the schematic |
-| `mp_saturation` | at least 0 | mV | 113 | 190 | 31.5 | extracted core | met on the schematic |
-| `quad_current` | at least 0.2 |  |  |  |  |  | not measured, pending |
-| `conv_gain_mismatch` | at least 4 | dB | 5.59 to 6.89 (8 samples) |  |  | extracted core | met on the schematic |
-| `iip3_mismatch` | at least 3 | dBm | 5.74 to 6.82 (8 samples) |  |  | extracted core | met on the schematic |
+| `function_tt` | at least 4 | dB | 5.47 |  |  | extracted core | met on the schematic |
+| `conv_gain` | at least 4 | dB | 5.47 | 5.82 | 5.36 | extracted core | met on the schematic |
+| `iip3` | at least 3 | dBm | 8.18 | 6.71 | 7.78 | extracted core | met on the schematic |
+| `iip3_stretch` | at least 10, stretch | dBm | 8.18 |  |  | extracted core | missed on the schematic (stretch) |
+| `if_offset` | -30 to 30 | mV | -1.99 to 2.06 (3sigma of 24 samples) |  |  | extracted core | met on the schematic |
+| `startup` | at most 2 | us | 1.04 | 1.21 | 0.931 | extracted core | met on the schematic |
+| `startup_zero` | at most 2 | us | 0.237 | 0.316 | 0.205 | extracted core | met on the schematic |
+| `nf_dsb` | at most 16 | dB | 14.4 |  |  | extracted core | met on the schematic |
+| `power` | at most 18 | mW | 8.61 |  |  | extracted core | met on the schematic |
+| `model_agreement` | at most 1.5 | dB | 0.729 | 0.601 | 0.938 | model (fitted on the extracted core) | met on the schematic |
+| `model_iip3` | reported | dBm | 3.73 | 1.67 | 6.28 | model (fitted on the extracted core) | measured on the schematic (stretch) |
+| `model_p1db` | at least -8, stretch | dBm | -5.17 | -7.13 | -3.68 | model (fitted on the extracted core) | met on the schematic (stretch) |
+| `mp_headroom` | at least 100 | mV | 316 | 337 | 287 | extracted core | met on the schematic |
+| `mn_saturation` | at least 0 | mV | 38.1 | 34.0 | 49.0 | extracted core | met on the schematic |
+| `mp_saturation` | at least 0 | mV | 213 | 256 | 163 | extracted core | met on the schematic |
+| `quad_current` | at least 0.2 |  | 0.249 | 0.163 | 0.360 | extracted core | missed on the schematic, pending |
+| `conv_gain_mismatch` | at least 4 | dB | 5.14 to 5.74 (8 samples) |  |  | extracted core | met on the schematic |
+| `iip3_mismatch` | at least 3 | dBm | 7.98 to 8.26 (8 samples) |  |  | extracted core | met on the schematic |
 
 What each row measures:
 
@@ -95,7 +95,7 @@ What each row measures:
 - `mp_headroom`: least source-drain voltage of the weak-inversion PMOS branches under the two tones with the LO running
 - `mn_saturation`: least drain-source voltage of MN less its saturation voltage under the two tones with the LO running, the saturation voltage read from a one-finger copy of MN on each RF pin
 - `mp_saturation`: least source-drain voltage of the weak-inversion PMOS branches under the two tones, less 4 kT/q at the run's temperature
-- `quad_current`: least quad current of node A over its mean under the two tones, so the DC exceeds the RF peak by 25 %
+- `quad_current`: least current through the multiplier's A or B port (quad, follower and the port's capacitance) over its mean under the two tones, read by 0 V sources in a bench copy of the top
 - `conv_gain_mismatch`: conversion gain of every sample of a fixed-seed mismatch run
 - `iip3_mismatch`: two-tone IIP3 of every sample of a fixed-seed mismatch run
 
@@ -103,7 +103,7 @@ What each row measures:
 
 Binding rows that are missed, not measured or pending:
 
-- `quad_current`, not measured, pending
+- `quad_current`, missed on the schematic, pending
 
 Stretch rows that are missed, not measured or pending:
 
@@ -111,7 +111,7 @@ Stretch rows that are missed, not measured or pending:
 
 signoff/pending lists:
 
-- `mixer:spec:quad_current`: not measured on the drawn multiplier, whose switches are renumbered after extraction, so twotone prints no quad_min_ratio. On the schematic (make budget) it reads 0.18 at tt, 0.056 at slow_cold and 0.32 at fast_hot against 0.2: MN itself nears cut-off at the two-tone peaks at slow_cold. Three attempts, best 0.08 at slow_cold, are in doc/notes/quad_current_slow_cold.md
+- `mixer:spec:quad_current`: 0.163 at slow_cold against 0.2 (0.25 at tt, 0.36 at fast_hot), read on the extracted core through 0 V sources at the multiplier's A and B ports. MN nears cut-off at the two-tone peaks at slow_cold, and the branch tuned for the intercept deepens those troughs. Three attempts on the present core, best 0.166, are in doc/notes/quad_current_slow_cold.md
 
 ## Curves
 
@@ -121,11 +121,11 @@ From the curves run (transistors, extracted core, corner tt). One tone of -30 dB
 
 | RF (GHz) | LO (GHz) | Gain (dB) |
 |---|---|---|
-| 2.2 | 2.1 | 6.34 |
-| 2.3 | 2.2 | 6.29 |
-| 2.4 | 2.3 | 6.25 |
-| 2.5 | 2.4 | 6.21 |
-| 2.6 | 2.5 | 6.17 |
+| 2.2 | 2.1 | 5.56 |
+| 2.3 | 2.2 | 5.51 |
+| 2.4 | 2.3 | 5.47 |
+| 2.5 | 2.4 | 5.42 |
+| 2.6 | 2.5 | 5.37 |
 
 ![Conversion gain against RF frequency](datasheet_gain.png)
 
@@ -135,27 +135,27 @@ Points from the curves run (transistors, extracted core, corner tt), with the tw
 
 | Input per tone (dBm) | 100 MHz (dBV) | 75 MHz (dBV) | 125 MHz (dBV) | 150 MHz (dBV) | IIP3 (dBm) |
 |---|---|---|---|---|---|
-| -25 | -25.9 | -91.4 | -26.0 | -89.9 | +6.95 |
-| -20 | -20.9 | -76.3 | -21.0 | -74.8 | +6.91 |
-| -15 | -16.0 | -60.7 | -16.1 | -59.4 | +6.65 |
-| -10 | -11.5 | -43.6 | -11.6 | -42.9 | +5.64 |
-| -5 | -8.76 | -25.8 | -8.89 | -25.7 | +3.38 |
+| -25 | -26.6 | -94.0 | -26.9 | -94.9 | +8.68 |
+| -20 | -21.7 | -78.6 | -21.9 | -79.3 | +8.45 |
+| -15 | -16.7 | -63.1 | -17.0 | -63.7 | +8.18 |
+| -10 | -12.0 | -46.3 | -12.3 | -47.1 | +7.18 |
+| -5 | -8.71 | -26.8 | -8.96 | -27.4 | +4.04 |
 
-At -15 dBm per tone the transistors give an IIP3 of +6.65 dBm and the model +4.23 dBm.
+At -15 dBm per tone the transistors give an IIP3 of +8.18 dBm and the model +3.73 dBm.
 
 ![Two-tone fundamental and third-order product against input power](datasheet_two_tone.png)
 
 ### Compression
 
-From the model run at tt (Verilog-A model fitted on the extracted core), one tone swept from -30 to 10 dBm. The input 1 dB compression point is -4.98 dBm. The single point is the transistors' gain of the same run, 6.25 dB at -30 dBm.
+From the model run at tt (Verilog-A model fitted on the extracted core), one tone swept from -30 to 10 dBm. The input 1 dB compression point is -5.17 dBm. The single point is the transistors' gain of the same run, 5.46 dB at -30 dBm.
 
 ![Model conversion gain against input power](datasheet_compression.png)
 
 ### Noise
 
-The noise bench gives a double-sideband noise figure of 13.8 dB at tt (extracted core, row `nf_dsb` of the table run), estimated from .noise with the switches held at balance.
+The noise bench gives a double-sideband noise figure of 14.4 dB at tt (extracted core, row `nf_dsb` of the table run), estimated from .noise with the switches held at balance.
 
-The curve is the differential IF output noise density with the LO held at balance, from one .noise run of the curves run (transistors, extracted core, corner tt). It reads 6.23 nV/rtHz at 100 MHz. Like the noise figure it is an estimate, because ngspice has no periodic noise analysis.
+The curve is the differential IF output noise density with the LO held at balance, from one .noise run of the curves run (transistors, extracted core, corner tt). It reads 6.36 nV/rtHz at 100 MHz. Like the noise figure it is an estimate, because ngspice has no periodic noise analysis.
 
 ![IF output noise density at balance](datasheet_noise.png)
 
