@@ -312,7 +312,7 @@ buffer are schematics, unless a row names another run.
      - The LO termination, the DS resistor and lift, the output sources, the
        output filters and MN's current were tuned on the whole mixer, the
        last two steps on the extracted blocks. The extracted IIP3 is +8.18,
-       +6.71 and +7.78 dBm at tt, slow_cold and fast_hot, with 5.47, 5.82
+       +6.71 and +7.78 dBm (``make datasheet``'s table run on commit aea8a00) at tt, slow_cold and fast_hot, with 5.47, 5.82
        and 5.36 dB of gain and 14.4 dB of noise figure at tt. The stretch
        goal is missed: best +8.34 dBm extracted and +9.62 dBm on the
        schematic, over three recorded attempts and the levers listed in the
@@ -335,7 +335,7 @@ buffer are schematics, unless a row names another run.
      - misreads a check
      - Fixed. The beat and its harmonics up to 250 MHz are fitted and
        removed before the spans are compared. The tuned core drifts by 1.3,
-       2.4 and 0.6 mV at tt, slow_cold and fast_hot.
+       2.4 and 0.6 mV at tt, slow_cold and fast_hot (the same table run).
      - twotone logs, ``tests/test_spectrum.py``
    * - R21
      - The budget divided the load drop by the whole quad current, so R0
@@ -343,7 +343,8 @@ buffer are schematics, unless a row names another run.
        1.7 times. It also said that the transconductor's VDD only biases
        MP's wells.
      - misleads the budget
-     - Fixed. R0 takes the current through XR0P (251, 272 and 229 ohm), the
+     - Fixed. R0 takes the current through XR0P (251, 272 and 229 ohm,
+       ``make budget``, schematic), the
        quad and load currents are printed apart, and the supply table says
        that the lift resistors draw from the transconductor's VDD.
      - budget gain split, ``tests/test_budget.py``
@@ -353,7 +354,8 @@ buffer are schematics, unless a row names another run.
      - pending reason not fully true
      - The two-tone bench drives a copy of the top with 0 V sources in IA
        and IB, so the row reads the multiplier's port currents on the
-       extracted core. It stays pending at slow_cold (0.163 against 0.2),
+       extracted core. It stays pending at slow_cold (0.163 against 0.2, the
+       same table run),
        with three attempts on the present core, best 0.166.
      - own row quad_current, quad current note, ``tests/test_bench_top.py``
    * - R23

@@ -25,7 +25,7 @@ The lift resistor was shortened from 11.4 to 7.9 kohm because MP's source-drain 
 
 ## Extraction
 
-Attempt 2, with the new VCM replica and MN's current re-centred, gave +9.56/+8.04/+8.83 dBm on the schematic and +8.29/+5.41/+8.42 dBm with both drawn blocks extracted (`signoff sim signoff/mixer.toml mixing twotone noise --samples 0`). Swapping one extracted block into the schematic at a time cost 1.0 dB at slow_cold for the multiplier and 1.3 dB for the transconductor, while every node voltage of the headroom stack moved by less than 15 mV. Extraction therefore detunes the cancellation between the branch and the core rather than the headroom. The branch was then tuned again on the extracted netlists at tt, slow_cold, fast_hot and ss_hot_low:
+Attempt 2, with the new VCM replica and MN's current re-centred, gave +9.56/+8.04/+8.83 dBm on the schematic and +8.29/+5.41/+8.42 dBm with both drawn blocks extracted (`signoff sim signoff/mixer.toml mixing twotone noise --samples 0`). Swapping one extracted block into the schematic at a time cost 1.0 dB at slow_cold for the multiplier and 1.3 dB for the transconductor, while every node voltage of the headroom stack moved by less than 15 mV. Extraction therefore detunes the cancellation between the branch and the core rather than the headroom. The branch was then tuned again on the extracted netlists at tt, slow_cold, fast_hot and ss_hot_low, on scratch copies of the decks of that run with the extracted subcircuits edited and re-run in ngspice. The kept row was confirmed by the same `signoff sim` run on the committed layouts (commit 5b3b69e). Figures are gain (dB) / IIP3 (dBm), and an empty cell was not run:
 
 | Change on the extracted blocks | tt | slow_cold | fast_hot | ss_hot_low |
 |---|---|---|---|---|

@@ -27,7 +27,7 @@ Operating point of the whole mixer on the schematic, LO and RF at rest, MN split
 
 Over the crossings of the same deck (the seven process and passive crossings of `make crossings`, and 1.08 and 1.32 V at each corner) MN's current stays within 1.0 % of its old value. Over 120 mismatch samples at tt, MN's current spreads 2.9 % instead of 7.4 %, and VCM 2.5 mV instead of 7.5 mV.
 
-Mismatch runs of the mixer, 8 fixed-seed samples, transconductor and multiplier extracted, bias and IF buffer on the schematic. At tt they are `signoff sim signoff/mixer.toml mixing twotone --corner tt`, before on commit 5b0af09 and after on this change. At slow_cold and ss_hot_low they are `make mismatch` (doc/mismatch.md) and the same configuration run on commit 5b0af09.
+Mismatch runs of the mixer, 8 fixed-seed samples, transconductor and multiplier extracted, bias and IF buffer on the schematic. At tt they are `signoff sim signoff/mixer.toml mixing twotone --corner tt`, before on commit 5b0af09 and after on commit af1aa31, both on the core as first drawn. At slow_cold and ss_hot_low they are the mismatch configuration (`make mismatch`) run on commit 4b38788 and the same configuration run on commit 5b0af09. doc/mismatch.md now holds the run on the core tuned for the intercept, which is not the one in this table.
 
 | Corner | Figure | Before: mean, sigma, least, greatest | After: mean, sigma, least, greatest |
 |---|---|---|---|
