@@ -36,8 +36,8 @@ XMNQ nq nq VSS VSS sg13_lv_nmos w=10u l=2u ng=4       ; I_Q diode, NMOS side
 * MN at 1/4, as six one-finger devices so that their threshold and length draws average.
 * A feed of this size hung on pgm would slow the reference loop's start-up, so the replica
 * has its own PMOS line, set by small copies of I_Q and I_GM through an NMOS turnaround.
-* The mix and the 87/9 ratio hold MN's current within 1 % of where the one-finger replica
-* had it at tt, slow_cold and fast_hot.
+* The feed keeps the one-finger replica's mix of I_Q and I_GM, and the lift return below
+* sets where MN's current is centred.
 XMCQ ncm pq VDD VDD sg13_lv_pmos w=65u l=2u ng=13 ; 13/8 I_Q
 XMCG ncm pgm VDD VDD sg13_lv_pmos w=20u l=2u ng=4 ; I_GM / 2, the only load this line puts on the loop
 XMCN ncx ncm VSS VSS sg13_lv_nmos w=10u l=4u ng=4 ; turnaround diode, long for matching
