@@ -5,9 +5,11 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from metrolinear import headroom, noise, spectrum  # noqa: E402
+from metrolinear import headroom, noise, spectrum, thirdorder  # noqa: E402
 
 
 def mixing_figures(record, start, length):
@@ -51,6 +53,38 @@ def noise_figures(record, start, length, folder):
     }
 
 
+def transconductor_figures(folder):
+    """MN's and the branch's third-order terms, and MN's null, from the transconductor bench's sweeps.
+
+    Currents are sunk from A less from B, against the open-circuit differential voltage of the
+    source, so a positive g3 is expansive. The branch's term is the whole's less MN's, each read
+    with VCM on its own replica, as the bias block holds it at DC.
+    """
+    whole = spectrum.read_wrdata(Path(folder) / "transconductor_whole.txt", scale="v-sweep")
+    main = spectrum.read_wrdata(Path(folder) / "transconductor_main.txt", scale="v-sweep", increasing=False)
+    whole_volts = 2 * spectrum.column(whole, "v-sweep")
+    main_volts = 2 * spectrum.column(main, "v-sweep")
+    offsets = spectrum.column(main, "offset")
+    overdrives = spectrum.column(main, "overdrive")
+    current = spectrum.column(main, "main_only")
+
+    at_rest = [rows for rows in thirdorder.groups(offsets) if abs(offsets[rows][0]) < 1e-6]
+    if len(at_rest) != 1:
+        raise thirdorder.ThirdOrderError("the nested sweep has no group at zero offset")
+    rows = at_rest[0]
+    whole_g3 = thirdorder.g3(whole_volts, spectrum.column(whole, "whole"))
+    main_g3 = thirdorder.g3(main_volts[rows], current[rows])
+    null = thirdorder.null_overdrive(main_volts, current, offsets, overdrives)
+    overdrive = float(overdrives[rows][int(np.argmin(np.abs(main_volts[rows])))])
+    return {
+        "whole_g3_ma_v3": 1e3 * whole_g3,
+        "mn_g3_ma_v3": 1e3 * main_g3,
+        "branch_g3_ma_v3": 1e3 * (whole_g3 - main_g3),
+        "mn_null_overdrive_v": null,
+        "mn_past_null_mv": 1e3 * (overdrive - null),
+    }
+
+
 def corner_temperature():
     text = os.environ.get("SIGNOFF_TEMP")
     if text is None:
@@ -62,8 +96,8 @@ def corner_temperature():
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Spectrum figures from a whole-mixer record in $SIGNOFF_DIR.")
-    parser.add_argument("bench", choices=["mixing", "twotone", "noise"])
+    parser = argparse.ArgumentParser(description="Figures from a whole-mixer record, or the transconductor bench's sweeps, in $SIGNOFF_DIR.")
+    parser.add_argument("bench", choices=["mixing", "twotone", "noise", "transconductor"])
     parser.add_argument("--pin-dbm", type=float, help="available input power per tone (twotone)")
     parser.add_argument("--start-ns", type=float, default=50.0, help="window start")
     parser.add_argument("--length-ns", type=float, default=40.0, help="window length, whole 25 MHz periods")
@@ -77,16 +111,19 @@ def main():
     start, length = args.start_ns * 1e-9, args.length_ns * 1e-9
 
     try:
-        record = spectrum.read_wrdata(Path(folder) / f"{args.bench}.txt")
-        if args.bench == "mixing":
-            figures = mixing_figures(record, start, length)
-        elif args.bench == "noise":
-            figures = noise_figures(record, start, length, folder)
+        if args.bench == "transconductor":
+            figures = transconductor_figures(folder)
         else:
-            figures = twotone_figures(record, start, length, args.pin_dbm)
-            margins = spectrum.read_wrdata(Path(folder) / "headroom.txt")
-            figures |= headroom_figures(margins, start, length, corner_temperature())
-    except (spectrum.WaveformError, noise.NoiseError) as error:
+            record = spectrum.read_wrdata(Path(folder) / f"{args.bench}.txt")
+            if args.bench == "mixing":
+                figures = mixing_figures(record, start, length)
+            elif args.bench == "noise":
+                figures = noise_figures(record, start, length, folder)
+            else:
+                figures = twotone_figures(record, start, length, args.pin_dbm)
+                margins = spectrum.read_wrdata(Path(folder) / "headroom.txt")
+                figures |= headroom_figures(margins, start, length, corner_temperature())
+    except (spectrum.WaveformError, noise.NoiseError, thirdorder.ThirdOrderError) as error:
         sys.exit(f"post.py: {error}")
 
     for name, value in figures.items():

@@ -26,8 +26,11 @@ class Intercept(NamedTuple):
 
 # READING
 
-def read_wrdata(path, scale="time"):
-    """Columns of an ngspice wrdata file (wr_vecnames, wr_singlescale) keyed by header name."""
+def read_wrdata(path, scale="time", increasing=True):
+    """Columns of an ngspice wrdata file (wr_vecnames, wr_singlescale) keyed by header name.
+
+    A nested DC sweep restarts its scale at each outer step, so it is read with increasing=False.
+    """
     try:
         with open(path) as file:
             text = file.read()
@@ -63,7 +66,7 @@ def read_wrdata(path, scale="time"):
     if not np.all(np.isfinite(table)):
         raise WaveformError(f"{path}: value that is not finite")
     steps = np.diff(table[:, 0])
-    if np.any(steps <= 0):
+    if increasing and np.any(steps <= 0):
         raise WaveformError(f"{path}:{int(np.argmax(steps <= 0)) + 3}: {scale} does not increase")
     return {name: table[:, index] for index, name in enumerate(names)}
 

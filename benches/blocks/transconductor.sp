@@ -1,10 +1,10 @@
-MetroLinear transconductor testbench, transconductance at 2.4 GHz
+MetroLinear transconductor testbench, transconductance at 2.4 GHz and third-order terms of MN and the branch
 
-* SUPPLY
-VDD vdd 0 {vdd}
-
+* The bench holds two copies of the same fixture. The first drives the transconductor as it is,
+* and the second has MP's gates on the supply, so that MN's own terms can be read beside the
+* whole's. Each fixture stands in for mlm_bias and the multiplier with kit devices only.
+.subckt gm_fixture vdd rfp_src rfn_src vcm vpg ia ib na nb
 * BIAS
-* Kit-device stand-ins for mlm_bias, fed from the supply through rppd resistors.
 * VCM is MN at 1/24, so MN carries about 2 mA at tt. Its resistor feed spreads MN's current
 * more than the bias block does (1.2 to 3.0 mA over the corners, against 1.6 to 2.6 mA in the
 * mixer), so the slow_cold figure here is low.
@@ -37,55 +37,99 @@ XCLO vlo 0 cap_cmim w=36u l=36u ; 2 pF
 
 * RF SOURCE
 * 100 ohm differential, riding on VCM.
-VRFP rfp_src vcm dc 0 ac 0.5
-VRFN rfn_src vcm dc 0 ac 0.5 180
 RRFP rfp_src rfp 50
 RRFN rfn_src rfn 50
 
 * DUT
 XDUT rfp rfn ia ib vcm vpg vdd 0 mlm_transconductor
 
+* MN PROBES
+* The drawn MN is renumbered after extraction, so its overdrive is read from one finger on each
+* RF pin whose drain shares that side's node. Their currents are not sensed.
+XMNPR na rfp 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+XMNPRN nb rfn 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+
 * NEXT STAGE
 * Each side stands in for the multiplier at LO balance: its two quad switches as common-gate
 * NMOS into one output, which carries a load resistor and an output source as OUTP does.
-* The 0 V sources only sense the drain currents.
-VSA ia na 0
 XLSA1 oa vlo na 0 sg13_lv_nmos w=128u l=0.2u ng=32 ; as XM1
 XLSA2 oa vlo na 0 sg13_lv_nmos w=128u l=0.2u ng=32 ; as XM2
 XLRA vdd oa 0 rppd w=2u l=1.67u b=0 ; as R0
 XLPA oa vbp vdd vdd sg13_lv_pmos w=900u l=0.5u ng=90 ; as XMOP
 XLCA oa 0 cap_cmim w=36u l=36u ; as XCOP
 
-VSB ib nb 0
 XLSB1 ob vlo nb 0 sg13_lv_nmos w=128u l=0.2u ng=32
 XLSB2 ob vlo nb 0 sg13_lv_nmos w=128u l=0.2u ng=32
 XLRB vdd ob 0 rppd w=2u l=1.67u b=0
 XLPB ob vbp vdd vdd sg13_lv_pmos w=900u l=0.5u ng=90
 XLCB ob 0 cap_cmim w=36u l=36u
+.ends gm_fixture
+
+* SUPPLY
+VDD vdd 0 {vdd}
+
+* TRANSCONDUCTOR AS DRAWN
+* The 0 V sources only sense the drain currents. RFN's source half follows RFP's in antiphase,
+* so one source sweeps or drives the differential input.
+VRFP rfp_src vcm dc 0 ac 0.5
+ERFN rfn_src vcm rfp_src vcm -1
+VSA ia na 0
+VSB ib nb 0
+XFIX vdd rfp_src rfn_src vcm vpg ia ib na nb gm_fixture
+
+* MP OFF
+* The same fixture with MP's gates on the supply. VCMOFF offsets both source halves together,
+* which moves MN's gate level for the search of its third-order null.
+VCMOFF cm_off vcm_off dc 0
+VRFPOFF rfp_off cm_off dc 0
+ERFNOFF rfn_off cm_off rfp_off cm_off -1
+VSAOFF ia_off na_off 0
+VSBOFF ib_off nb_off 0
+XOFF vdd rfp_off rfn_off vcm_off vdd ia_off ib_off na_off nb_off gm_fixture
+
+.save v(vcm) v(vpg) v(xfix.vlo) v(ia) v(ib) v(xfix.rfp) v(xfix.rfn) v(rfp_src) v(rfn_src) v(xfix.oa) v(xfix.xdut.sp)
+.save i(VSA) i(VSB) i(VSAOFF) i(VSBOFF) v(cm_off) v(vcm_off)
+.save @n.xfix.xmnpr.nsg13_lv_nmos[vgs] @n.xfix.xmnpr.nsg13_lv_nmos[vth]
+.save @n.xoff.xmnpr.nsg13_lv_nmos[vgs] @n.xoff.xmnpr.nsg13_lv_nmos[vth]
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * OPERATING POINT
 op
 let vcm_v = v(vcm)
 let vpg_v = v(vpg)
-let vlo_v = v(vlo)
+let vlo_v = v(xfix.vlo)
 let node_a_v = v(ia)
 let node_b_v = v(ib)
 let drain_a_ma = -1e3 * i(VSA)
 let drain_b_ma = -1e3 * i(VSB)
-let out_a_v = v(oa)
-let sp_v = v(xdut.sp)
-print vcm_v vpg_v vlo_v node_a_v node_b_v drain_a_ma drain_b_ma out_a_v sp_v
+let out_a_v = v(xfix.oa)
+let sp_v = v(xfix.xdut.sp)
+let mn_overdrive_v = @n.xfix.xmnpr.nsg13_lv_nmos[vgs] - @n.xfix.xmnpr.nsg13_lv_nmos[vth]
+print vcm_v vpg_v vlo_v node_a_v node_b_v drain_a_ma drain_b_ma out_a_v sp_v mn_overdrive_v
 
 * TRANSCONDUCTANCE
 ac lin 1 2.4e9 2.4e9
-let gm = (i(VSA) - i(VSB)) / (v(rfp) - v(rfn))
+let gm = (i(VSA) - i(VSB)) / (v(xfix.rfp) - v(xfix.rfn))
 let gm_ms = 1e3 * mag(gm)
 let gm_source_ms = 1e3 * mag((i(VSA) - i(VSB)) / (v(rfp_src) - v(rfn_src)))
 let gm_phase_deg = 180 / pi * cph(gm)
 print gm_ms gm_source_ms gm_phase_deg
+
+* THIRD-ORDER TERMS
+* Both sweeps go over +-0.2 V of open-circuit differential voltage. The currents are those that
+* the transconductor sinks from A less from B, and the post script fits them.
+dc VRFP -0.1 0.1 0.002
+let whole = i(VSB) - i(VSA)
+wrdata transconductor_whole.txt whole
+dc VRFPOFF -0.1 0.1 0.002 VCMOFF -0.16 0.1 0.01
+let main_only = i(VSBOFF) - i(VSAOFF)
+let offset = v(cm_off) - v(vcm_off)
+let overdrive = @n.xoff.xmnpr.nsg13_lv_nmos[vgs] - @n.xoff.xmnpr.nsg13_lv_nmos[vth]
+wrdata transconductor_main.txt main_only offset overdrive
 .endc
 
 .end
