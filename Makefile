@@ -39,6 +39,7 @@ MAIN_RUN = build/signoff/main
 MAIN_LOG = build/signoff/main.log
 MAIN_SIM = signoff sim signoff/mixer.toml mixing twotone --corner tt --samples 0 --out $(MAIN_RUN)
 main: venv layout
+	@mkdir -p $(dir $(MAIN_LOG))
 	@rm -f $(MAIN_LOG) $(MAIN_LOG).status
 	@echo "$(MAIN_SIM)"
 	@{ $(MAIN_SIM) 2>&1; echo $$? > $(MAIN_LOG).status; } | tee $(MAIN_LOG)
