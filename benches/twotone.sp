@@ -84,15 +84,17 @@ let mp_vsd_min = (mpp_vsd_min lt mpn_vsd_min) ? mpp_vsd_min : mpn_vsd_min
 let mp_vsd_min_mv = 1e3 * mp_vsd_min
 print mp_vsd_min_mv
 
-* QUAD CURRENT
+* PORT CURRENT
+* The ports pass the quad's, the follower's and the port capacitance's current, so the troughs
+* follow node A's fall at the LO crossover as much as the switches' own current.
 meas tran qa_min min i(v.xdut.vqa) from=55n to=95n
 meas tran qa_mean avg i(v.xdut.vqa) from=55n to=95n
 meas tran qb_min min i(v.xdut.vqb) from=55n to=95n
 meas tran qb_mean avg i(v.xdut.vqb) from=55n to=95n
 let qa_ratio = qa_min / qa_mean
 let qb_ratio = qb_min / qb_mean
-let quad_min_ratio = (qa_ratio lt qb_ratio) ? qa_ratio : qb_ratio
-print quad_min_ratio
+let port_min_ratio = (qa_ratio lt qb_ratio) ? qa_ratio : qb_ratio
+print port_min_ratio
 
 * MN+ drains into IA and MN- into IB.
 let mnp_margin = v(xdut.ia) - @n.xmnsp.nsg13_lv_nmos[vdss]

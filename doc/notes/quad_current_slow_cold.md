@@ -1,6 +1,6 @@
 # Quad current near zero at slow_cold
 
-The own row quad_current asks that the least current of node A or B stay above a fifth of its mean under the two tones, so the quad never starves at the envelope peaks.
+The own row quad_current (now port_current, see port_current_reading.md) asked that the least current of node A or B stay above a fifth of its mean under the two tones, so the quad never starves at the envelope peaks.
 
 ## Measurement on the extracted core
 
@@ -16,6 +16,6 @@ Each on the extracted blocks at slow_cold, scratch copies of the two-tone deck t
 | MN's current about 4 % higher (lift return resistor 16 um) | 0.166 | +6.61 |
 | MP's current a third lower | 0.164 | +6.71 |
 
-Cause: MN is driven close to cut-off at the two-tone peaks at slow_cold, where its gm per unit of current is highest. The branch tuned for the intercept makes the transconductor more expansive, which deepens those troughs while the intercept rises, so the row and the intercept pull apart. More MN current moves the node A window that MN and the switches both need. The row stays pending with its best figure, 0.166 at slow_cold. It reads 0.25 at tt and 0.36 at fast_hot.
+Cause, as first read: MN driven close to cut-off at the two-tone peaks at slow_cold. A later run showed this to be wrong (port_current_reading.md): at the trough MN still carries 0.29 of its mean, and the trough comes from node A's fall at the LO crossover through the port's capacitance. More MN current moves the node A window that MN and the switches both need. The row stays pending with its best figure, 0.166 at slow_cold. It reads 0.25 at tt and 0.36 at fast_hot.
 
 The first cut and the first drawn core were tried three times before (0.0063, 0.076 and 0.08 at slow_cold, switch current on the schematic), on circuits that no longer exist.
