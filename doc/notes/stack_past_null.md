@@ -23,6 +23,6 @@ Node A's swing at twice the LO is the largest item. The levers, each on the past
 | R0 10 % lower, a smaller output swing | 266 (247) | -23 (-15) | 66 (74) | 5.93 (4.65) | +7.10 (+5.38) |
 | LO termination 100 ohm and node A 30 mV higher | 252 (233) | -4 (+5) | 20 (31) | 6.45 (5.05) | +6.34 (+4.48) |
 
-A smaller LO crest shrinks node A's swing at its crest, but MN's margin is set at A's trough, at the LO crossover, so it buys switch window rather than MN margin. The window it buys can then be spent raising node A, which is the only lever here that moves MN's margin: with both, the stack closes to within 4 mV at slow_cold, at a cost of 0.06 dB of gain and about 2 dB of intercept against the landed design. MN 10 to 15 mV past its null needs about 36 uA/um at slow_cold, a further 15 mV or so of stack that none of these levers leaves.
+A smaller LO crest shrinks node A's swing at its crest, but MN's margin is set at A's trough, at the LO crossover, so it buys switch window rather than MN margin. The window it buys can then be spent raising node A, which is the only lever here that moves MN's margin: with both, the stack closes to within 4 mV at slow_cold, for 0.06 dB of gain against the past-null design, and the intercept stays about 2 dB below the landed design's. MN 10 to 15 mV past its null needs about 36 uA/um at slow_cold, a further 15 mV or so of stack that none of these levers leaves.
 
 The design as landed was kept (see branch_as_knob.md), so none of these levers was applied.
