@@ -9,6 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from metrolinear import headroom, noise, spectrum  # noqa: E402
 
+BRANCH_OFF_PAIR = ("v(ifp_off)", "v(ifn_off)")  # IF pins of the copy with MP held off
+
 
 def mixing_figures(record, start, length):
     return {
@@ -25,15 +27,29 @@ def headroom_figures(record, start, length, celsius):
     }
 
 
+def intercept_of(record, pair, start, length, pin_dbm):
+    output = spectrum.differential(record, *pair)
+    return spectrum.two_tone_intercept(spectrum.column(record, "time"), output, pin_dbm, start, length)
+
+
 def twotone_figures(record, start, length, pin_dbm):
-    output = spectrum.differential(record, *spectrum.IF_PAIR)
-    intercept = spectrum.two_tone_intercept(record["time"], output, pin_dbm, start, length)
+    intercept = intercept_of(record, spectrum.IF_PAIR, start, length, pin_dbm)
     return {
         "iip3_dbm": intercept.iip3_dbm,
         "iip3_low_dbm": intercept.low_dbm,
         "iip3_high_dbm": intercept.high_dbm,
         "fund_db": 20 * math.log10(intercept.fundamental_low),
         "if_cm_drift_mv": spectrum.common_mode_drift_mv(record, start, length, beat=spectrum.BASE_HZ),
+    }
+
+
+def branch_figures(record, start, length, pin_dbm):
+    with_branch = intercept_of(record, spectrum.IF_PAIR, start, length, pin_dbm).iip3_dbm
+    branch_off = intercept_of(record, BRANCH_OFF_PAIR, start, length, pin_dbm).iip3_dbm
+    return {
+        "iip3_branch_dbm": with_branch,
+        "iip3_off_dbm": branch_off,
+        "branch_worth_db": with_branch - branch_off,
     }
 
 
@@ -63,13 +79,13 @@ def corner_temperature():
 
 def main():
     parser = argparse.ArgumentParser(description="Spectrum figures from a whole-mixer record in $SIGNOFF_DIR.")
-    parser.add_argument("bench", choices=["mixing", "twotone", "noise"])
-    parser.add_argument("--pin-dbm", type=float, help="available input power per tone (twotone)")
+    parser.add_argument("bench", choices=["mixing", "twotone", "noise", "branch"])
+    parser.add_argument("--pin-dbm", type=float, help="available input power per tone (twotone, branch)")
     parser.add_argument("--start-ns", type=float, default=50.0, help="window start")
     parser.add_argument("--length-ns", type=float, default=40.0, help="window length, whole 25 MHz periods")
     args = parser.parse_args()
-    if (args.bench == "twotone") != (args.pin_dbm is not None):
-        parser.error("--pin-dbm is needed for twotone and only there")
+    if (args.bench in ("twotone", "branch")) != (args.pin_dbm is not None):
+        parser.error("--pin-dbm is needed for twotone and branch and only there")
 
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -82,6 +98,8 @@ def main():
             figures = mixing_figures(record, start, length)
         elif args.bench == "noise":
             figures = noise_figures(record, start, length, folder)
+        elif args.bench == "branch":
+            figures = branch_figures(record, start, length, args.pin_dbm)
         else:
             figures = twotone_figures(record, start, length, args.pin_dbm)
             margins = spectrum.read_wrdata(Path(folder) / "headroom.txt")

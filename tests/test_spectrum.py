@@ -330,7 +330,8 @@ def test_post_twotone_needs_headroom_and_temperature(tmp_path):
     assert garbled.returncode != 0
 
 
-@pytest.mark.parametrize("arguments", [("mixing",), ("twotone", "--pin-dbm", "-15"), ("twotone",)])
+@pytest.mark.parametrize("arguments", [("mixing",), ("twotone", "--pin-dbm", "-15"), ("twotone",),
+                                       ("branch", "--pin-dbm", "-15"), ("branch",)])
 def test_post_fails_without_record(tmp_path, arguments):
     result = run_post(tmp_path, *arguments)
     assert result.returncode != 0
@@ -342,5 +343,59 @@ def test_post_fails_on_truncated_record(tmp_path):
     record = mixer_record(time)
     write_wrdata(tmp_path / "mixing.txt", time, {name: values for name, values in record.items() if name != "time"})
     result = run_post(tmp_path, "mixing")
+    assert result.returncode != 0
+    assert "window" in result.stderr
+
+
+# POST SCRIPT, BRANCH
+
+def two_tone_pair(time, products):
+    output = tone(time, 100e6, 0.1) + tone(time, 125e6, 0.2, 1.0)
+    output += tone(time, 75e6, products[0], 0.2) + tone(time, 150e6, products[1], 2.5)
+    return pair(0.6, output)
+
+
+def worse_intercept(products):
+    return min(-15 + 10 * math.log10(0.1 / products[0]), -15 + 10 * math.log10(0.2 / products[1]))
+
+
+def write_branch(path, time, with_branch, branch_off):
+    ifp, ifn = two_tone_pair(time, with_branch)
+    ifp_off, ifn_off = two_tone_pair(time, branch_off)
+    write_wrdata(path, time, {"v(ifp)": ifp, "v(ifn)": ifn, "v(ifp_off)": ifp_off, "v(ifn_off)": ifn_off})
+
+
+@pytest.mark.parametrize("with_branch, branch_off", [
+    ((1e-4, 3e-4), (4e-4, 2e-4)),
+    ((4e-4, 2e-4), (1e-4, 3e-4)),
+    ((3e-4, 1e-4), (1e-4, 8e-4)),
+])
+def test_post_branch(tmp_path, with_branch, branch_off):
+    time = uneven_time()
+    write_branch(tmp_path / "branch.txt", time, with_branch, branch_off)
+    result = run_post(tmp_path, "branch", "--pin-dbm", "-15")
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert list(printed) == ["iip3_branch_dbm", "iip3_off_dbm", "branch_worth_db"]
+    assert printed["iip3_branch_dbm"] == pytest.approx(worse_intercept(with_branch), abs=0.01)
+    assert printed["iip3_off_dbm"] == pytest.approx(worse_intercept(branch_off), abs=0.01)
+    worth = worse_intercept(with_branch) - worse_intercept(branch_off)
+    assert abs(worth) > 1
+    assert printed["branch_worth_db"] == pytest.approx(worth, abs=0.02)
+
+
+def test_post_branch_fails_without_the_copy(tmp_path):
+    time = uneven_time()
+    ifp, ifn = two_tone_pair(time, (1e-4, 3e-4))
+    write_wrdata(tmp_path / "branch.txt", time, {"v(ifp)": ifp, "v(ifn)": ifn, "v(ifp_off)": ifp})
+    result = run_post(tmp_path, "branch", "--pin-dbm", "-15")
+    assert result.returncode != 0
+    assert "v(ifn_off)" in result.stderr
+
+
+def test_post_branch_fails_on_truncated_record(tmp_path):
+    time = uneven_time(stop=80e-9)
+    write_branch(tmp_path / "branch.txt", time, (1e-4, 3e-4), (4e-4, 2e-4))
+    result = run_post(tmp_path, "branch", "--pin-dbm", "-15")
     assert result.returncode != 0
     assert "window" in result.stderr
