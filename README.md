@@ -84,6 +84,7 @@ The sign-off command `signoff` is a tool that this project needs. It judges the 
 | `make budget` | the error budget at the three corners, on the schematic | doc/budget.md |
 | `make crossings` | each block's shortest bench, and the mixer's gain and intercept, at the crossings of the specification's ranges | doc/crossings.md |
 | `make mismatch` | the mixer's gain and intercept over 8 fixed-seed mismatch samples at slow_cold and at ss, 1.08 V, 85 C, against the limits and the design targets | doc/mismatch.md |
+| `make branch` | the two-tone intercept of the whole mixer less that with MP's gate on the supply, at the three corners and at ss, 1.08 V, 85 C | doc/branch.md |
 | `make pictures` | the layout pictures | doc/layout_*.png |
 | `make datasheet` | every bench that a row uses at its corners, the model bench at tt, and the datasheet's curves (signoff/datasheet/datasheet.toml) at tt | doc/datasheet.md, doc/datasheet_*.png |
 
