@@ -33,10 +33,11 @@ The transconductor and the multiplier are drawn, and every whole-mixer row takes
 | MN drain margin over its saturation voltage, least, own row (mV) | at least 0 | extracted | 38 | 34 | 49 |
 | MP source-drain voltage less 4 kT/q, least, own row (mV) | at least 0 | extracted | 213 | 256 | 163 |
 | Port current of node A or B over its mean, least, own row | at least 0.2 | extracted | 0.25 | 0.16 (pending) | 0.36 |
+| IIP3 with the MP branches less that with MP's gate on the supply, own row (dB) | at least 3 at tt | extracted | 0.01 (missed) | | |
 
 In the same run, 8 fixed-seed mismatch samples at tt give a gain from 5.14 to 5.74 dB and an IIP3 from +7.98 to +8.26 dBm (sigma 0.09 dB, against 0.38 dB before the VCM replica was enlarged, in `signoff sim signoff/mixer.toml mixing twotone --corner tt` on commit 5b0af09). `make mismatch` ([doc/mismatch.md](doc/mismatch.md)) gives, over 8 samples each, a least IIP3 of +6.33 dBm at slow_cold and +4.93 dBm at ss, 1.08 V, 85 C, and a least gain of 5.46 and 4.73 dB there. `make crossings` ([doc/crossings.md](doc/crossings.md)) gives a least gain of 4.70 dB and a least IIP3 of +5.54 dBm over the supply and temperature crossings of each corner and seven crossings of process, passives, supply and temperature, with MN's and MP's saturation margins held at every one. Both were run on commit ee6fb5f, before the branch lift was redrawn as one strip, which moved the nominal gain and IIP3 by under 0.01 dB.
 
-The IIP3 stretch goal of +10 dBm at tt is missed. Its best figure is +8.34 dBm extracted and +9.62 dBm on the schematic, and the attempts are in [doc/notes/intercept_whole_mixer.md](doc/notes/intercept_whole_mixer.md). The model's gain is 0.60 to 0.94 dB above the transistors' at every corner, and its IIP3 1.5 to 5 dB below theirs, because the transconductor's common-mode square-law current is not in the model. The port-current row reads the quad's, the follower's and the port capacitance's current through 0 V sources in a copy of the top, and it stays pending at slow_cold. The error budget, with the intercept split by block at each corner, is in [doc/budget.md](doc/budget.md) (`make budget`, schematic). What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+The IIP3 stretch goal of +10 dBm at tt is missed. Its best figure is +8.34 dBm extracted and +9.62 dBm on the schematic, and the attempts are in [doc/notes/intercept_whole_mixer.md](doc/notes/intercept_whole_mixer.md). The model's gain is 0.60 to 0.94 dB above the transistors' at every corner, and its IIP3 1.5 to 5 dB below theirs, because the transconductor's common-mode square-law current is not in the model. The port-current row reads the quad's, the follower's and the port capacitance's current through 0 V sources in a copy of the top, and it stays pending at slow_cold. The branch row compares the mixer with a bench copy of the top whose VPG port of mlm_transconductor is on VDD, under the two-tone stimulus, and its figure is from `signoff sim signoff/mixer.toml branch --corner tt --samples 0` on commit 159351e ([doc/notes/branch_worth.md](doc/notes/branch_worth.md)). The error budget, with the intercept split by block at each corner, is in [doc/budget.md](doc/budget.md) (`make budget`, schematic). What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 | Drawn block | Own row | Limit | tt | slow_cold | fast_hot | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|---|---|---|
