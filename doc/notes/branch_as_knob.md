@@ -24,7 +24,18 @@ Scratch diagnostics on the transconductor alone, with ideal holds where named:
 - In a two-tone run with the drains held, the branch alone gives a third-order product in phase with the fundamental (expansive) and MN alone one at -176 degrees (compressive). Together, the branch adds a product at about +70 degrees, mostly in quadrature with MN's, so it cannot cancel it. The branch draws its distortion current from the RF pin, whose 25 ohm source impedance turns it into a gate voltage that MN, with 50 times the branch's gm, amplifies with the opposite sign, and the series R and MP's capacitance turn the phase.
 - MN's own g3 also depends on its drain. With the drains held by ideal sources MN reads +1.40 mA/V^3 at tt (below its null), but on the common-gate switches of the transconductor bench it reads -1.66 mA/V^3, about 23 mV past its null, because node A falls as MN's current rises and MN's threshold rises with it (drain-induced barrier lowering at L = 0.13 um).
 
-So the branch as specified cannot cancel MN's term in this mixer: what it cancels is taken back through the RF pin and VCM, and the core's product, not the transconductor's, sets the intercept. The branch's row stays pending with its best figure, +0.23 dB (attempt 2, schematic, tt), and +0.01 dB on the landed design extracted.
+So the branch as specified cannot cancel MN's term in this mixer: what it cancels is taken back through the RF pin and VCM, and the core's product, not the transconductor's, sets the intercept. The branch's row stays pending with its best figure, +0.23 dB (attempt 2, schematic, tt).
+
+## The row on the landed design
+
+The branch bench runs the mixer beside a bench copy of the top with the VPG port of mlm_transconductor on VDD, under the two-tone bench's stimulus. On the extracted transconductor and multiplier at tt (`signoff sim signoff/mixer.toml branch --corner tt --samples 0`):
+
+| Device | IIP3 (dBm) | IIP3 from 2 f2 - f1 (dBm) | IF tone at 100 MHz (dB re 1 V peak) |
+|---|---|---|---|
+| mlm_mixer | +8.17 | +8.36 | -16.72 |
+| MP's gate on VDD | +8.16 | +8.43 | -16.62 |
+
+The branch is worth 0.015 dB against 3 dB, and the mixer's figure agrees with the two-tone bench's +8.18 dBm.
 
 ## Levers left
 
