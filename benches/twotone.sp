@@ -33,7 +33,7 @@ RRFN rfn_src rfn 50
 XGM RFP RFN IA IB VCM VPG VDD VSS mlm_transconductor
 VQA QA IA 0
 VQB QB IB 0
-XCORE QA QB LOP LON OUTP OUTN VFOL VBP VDD VSS mlm_multiplier
+XCORE QA QB LOP LON OUTP OUTN VFOL VBP VLO VDD VSS mlm_multiplier
 XBUF OUTP OUTN IFP IFN VBG VBN VDD VSS mlm_if_buffer
 XBIAS VDD VSS VCM VPG VLO VFOL VBP VBG VBN mlm_bias
 XWCM VCM VSS cparasitic c=30f

@@ -6,7 +6,7 @@
 .subckt mlm_mixer VDD VSS RFP RFN LOP LON IFP IFN VCM VLO
 
 XGM RFP RFN IA IB VCM VPG VDD VSS mlm_transconductor
-XCORE IA IB LOP LON OUTP OUTN VFOL VBP VDD VSS mlm_multiplier
+XCORE IA IB LOP LON OUTP OUTN VFOL VBP VLO VDD VSS mlm_multiplier
 XBUF OUTP OUTN IFP IFN VBG VBN VDD VSS mlm_if_buffer
 XBIAS VDD VSS VCM VPG VLO VFOL VBP VBG VBN mlm_bias
 

@@ -1,9 +1,11 @@
-.subckt mlm_multiplier IA IB LOP LON OUTP OUTN VFOL VBP VDD VSS
+.subckt mlm_multiplier IA IB LOP LON OUTP OUTN VFOL VBP VLO VDD VSS
 
 * LO TERMINATION
 * Across the pins it sets the LO swing at the gates, which keeps nodes A and B within the
-* window that MN and the switches both need.
-XRLO LOP LON VSS rppd w=4u l=1.5u b=0 ; 120 ohm, keeps 55 % of the LO swing, tuned on the extracted core
+* window that MN and the switches both need. The centre tap holds the quad gates at VLO,
+* so the LO source can be AC-coupled.
+XRLOP LOP VLO VSS rppd w=8u l=1.58u b=0 ; 60 ohm, half of the 120 ohm across the pins at tt, contacts included
+XRLON LON VLO VSS rppd w=8u l=1.58u b=0 ; 60 ohm, matched to XRLOP, so the tap sits at the LO's null
 
 * LO QUAD
 * Wide enough for moderate inversion, so the switches stay hard with the halved LO and

@@ -5,7 +5,7 @@ set quad_unit     {w 4 l 0.2 nf 8}     ;# XM1..XM4, 128u/0.2u ng=32, four units 
 set source_unit   {w 10 l 0.5 nf 15}   ;# XMOP, XMON, 900u/0.5u ng=90, six units each
 set follower_unit {w 2 l 0.13 nf 1}    ;# XMFA, XMFB, 4u/0.13u ng=2, two units each
 set load_unit     {w 1 l 1.67}         ;# XR0P, XR0N, 2u/1.67u, two 1u strips in parallel each
-set termination   {w 4 l 1.5}          ;# XRLO, 120 ohm
+set termination   {w 8 l 1.58}         ;# XRLOP, XRLON, 60 ohm each
 set filter_unit   {w 36 l 36}          ;# XCOP, XCON, 2 pF
 
 # PATTERNS
@@ -251,7 +251,8 @@ dict set trunk_x OUTN [expr {$quad_right + $trunk_reach}]
 set lo_y [expr {[dict get $q2 top] + $reach + $lane_pitch}]
 set rlo_half [expr {[dict get $termination w] / 2.0 + 0.2}]
 set rlo_x [expr {$quad_left - 2 * $trunk_reach - 0.6 - $rlo_half}]
-set port_left [expr {$rlo_x - $rlo_half - 1.0}]
+set tap_x [expr {$rlo_x - $rlo_half - 0.6}]
+set port_left [expr {$tap_x - 1.3}]
 set lo [channel $lo_y {LOP LON} $port_left $quad_right]
 set y [expr {$lo_y + $reach - $pad_inset}]
 set q1 [mos_row q1 sg13_lv_nmos $quad_unit $quad_top $quad_nets {OUTP IA OUTN} $y \
@@ -295,14 +296,29 @@ foreach {row net} [list $q1 IA $q2 IB] {
 }
 
 # LO TERMINATION
-# XRLO straddles the LO channel beyond the OUTP trunk, so each end meets its own lane
-# through the same length of Metal2.
-set rlo_y [expr {$lo_y - $lane_pitch / 2.0}]
+# The halves stand beyond the OUTP trunk, XRLOP above the LO channel and XRLON below it,
+# mirrored so that each meets its own lane through the same length of Metal2. The centre
+# tap joins their outer ends on a Metal2 strap at the left, which crosses both lanes alike,
+# and VLO leaves it on a lane of its own.
 set rlo_pad [expr {[dict get $termination l] / 2.0 + 0.24}]
-centred rppd r_lo $rlo_x $rlo_y guard 0 bar 0 {*}$termination
 set half [expr {[dict get $termination w] / 2.0 - 0.2}]
-stub $rlo_x [expr {$rlo_y + $rlo_pad}] [dict get $lo LOP] $half
-stub $rlo_x [expr {$rlo_y - $rlo_pad}] [dict get $lo LON] $half
+set lop_y [dict get $lo LOP]
+set lon_y [dict get $lo LON]
+set upper_y [expr {$lop_y + $reach + $rlo_pad}]
+set lower_y [expr {$lon_y - $reach - $rlo_pad}]
+centred rppd r_lop $rlo_x $upper_y guard 0 bar 0 {*}$termination
+centred rppd r_lon $rlo_x $lower_y guard 0 bar 0 {*}$termination
+stub $rlo_x [expr {$upper_y - $rlo_pad}] $lop_y $half
+stub $rlo_x [expr {$lower_y + $rlo_pad}] $lon_y $half
+
+set tap_top [expr {$upper_y + $rlo_pad}]
+set tap_bottom [expr {$lower_y - $rlo_pad}]
+foreach pad_y [list $tap_top $tap_bottom] {
+    rect m2 [expr {$tap_x - 0.3}] [expr {$pad_y - 0.185}] $rlo_x [expr {$pad_y + 0.185}]
+}
+rect m2 [expr {$tap_x - 0.3}] [expr {$tap_bottom - 0.185}] [expr {$tap_x + 0.3}] [expr {$tap_top + 0.185}]
+via via2 $tap_x $tap_bottom
+lane VLO $tap_bottom $port_left [expr {$tap_x + 0.3}]
 
 # FOLLOWERS AND SOURCES
 # Their gates face one channel, with VBP on the lane next to the sources. The source rows
@@ -485,6 +501,7 @@ port_at OUTP [dict get $outs OUTP] left
 port_at OUTN [dict get $outs OUTN] right
 port_at VFOL [dict get $bias VFOL] left
 port_at VBP [dict get $bias VBP] left
+port_at VLO $tap_bottom left
 port_at VDD $rail_y right
 box values [expr {$ring_x + 1.0}]um [expr {$ring_y - 0.08}]um [expr {$ring_x + 1.3}]um [expr {$ring_y + 0.08}]um
 label VSS c m1

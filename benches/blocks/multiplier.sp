@@ -48,7 +48,7 @@ RLON lon_src lon 50
 
 * DUT AND IF LOAD
 * The load is the IF buffer's input network: its coupling MIM and gate resistor.
-XDUT ia ib lop lon outp outn vfol vbp vdd 0 mlm_multiplier
+XDUT ia ib lop lon outp outn vfol vbp vlo vdd 0 mlm_multiplier
 XCIP outp ifp cap_cmim w=36u l=36u
 XRIP ifp 0 0 rppd w=1u l=16u b=0
 XCIN outn ifn cap_cmim w=36u l=36u
