@@ -9,11 +9,14 @@ MetroLinear mixer two-tone intercept, tones at 2.400 and 2.425 GHz, -15 dBm each
 VDD vdd 0 {vdd}
 
 * LO
-* 0 dBm differential from 100 ohm, riding on the VLO pin.
-VLOP lop_src vlo sin(0 0.4472 2.3G)
-VLON lon_src vlo sin(0 -0.4472 2.3G)
-RLOP lop_src lop 50
-RLON lon_src lon 50
+* 0 dBm differential from 100 ohm, AC-coupled, so the pins take their DC level from the
+* termination's tap on VLO. 20 pF is 3.5 ohm at 2.3 GHz and settles with a 2.2 ns time constant.
+VLOP lop_src 0 sin(0 0.4472 2.3G)
+VLON lon_src 0 sin(0 -0.4472 2.3G)
+CLOP lop_src lop_coupled 20p
+CLON lon_src lon_coupled 20p
+RLOP lop_coupled lop 50
+RLON lon_coupled lon 50
 
 * RF
 * Available power pin_dbm per tone from 100 ohm differential, riding on the VCM pin.

@@ -543,12 +543,12 @@ PORTS = {
     "VSS": ("ground", "ground", "ground"),
     "RFP": ("input", "RF input, terminated on chip in 100 ohm to VCM", "{rf_side} from the RF source, which rides on VCM"),
     "RFN": ("input", "RF input", "as RFP, opposite phase"),
-    "LOP": ("input", "LO input, 100 ohm across LOP and LON, DC level from VLO", "{lo_side} from the LO source, which rides on VLO"),
+    "LOP": ("input", "LO input, 120 ohm across LOP and LON, centre tap on VLO", "{lo_side} and {lo_coupling} in series from the LO source"),
     "LON": ("input", "LO input", "as LOP, opposite phase"),
     "IFP": ("output", "IF output, AC-coupled source follower", "{load} to ground"),
     "IFN": ("output", "IF output", "as IFP"),
     "VCM": ("output", "RF common mode, 20 pF on chip", "return of the RF source"),
-    "VLO": ("output", "LO common mode", "return of the LO source"),
+    "VLO": ("output", "LO common mode, the LO termination's centre tap", "open in the mixing and two-tone benches, return of the LO source in the others"),
 }
 
 PREFIXES = [(1e9, "G"), (1e6, "M"), (1e3, "k"), (1, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n"), (1e-12, "p"), (1e-15, "f")]
@@ -592,9 +592,13 @@ def bench_conditions(stimulus=None):
     if len(amplitudes) != 1:
         raise DatasheetError(f"the benches' LO sources have amplitudes {sorted(amplitudes)}, one expected")
     amplitude = amplitudes.pop()
+    couplings = {budget.spice_number(value) for _, _, value in elements(sections["LO"], "C")}
+    if len(couplings) != 1:
+        raise DatasheetError(f"the benches' LO blocking capacitors should be one value, found {sorted(couplings)}")
     return {
         "rf_ohm": 2 * rf_side, "rf_side_ohm": rf_side, "lo_ohm": 2 * lo_side, "lo_side_ohm": lo_side,
         "lo_dbm": 10 * math.log10((2 * amplitude) ** 2 / (8 * 2 * lo_side) / 1e-3), "lo_hz": budget.LO_HZ,
+        "lo_coupling_farad": couplings.pop(),
         "load_ohm": pair_value(sections["IF LOAD"], "R", ["ifp", "ifn"], "IF load resistors"),
         "load_farad": pair_value(sections["IF LOAD"], "C", ["ifp", "ifn"], "IF load capacitors"),
     }
@@ -609,6 +613,7 @@ def pin_rows(conditions, supply):
         raise DatasheetError(f"mlm_mixer has ports {' '.join(ports)}, the pin table knows {' '.join(PORTS)}")
     words = {
         "supply": supply, "rf_side": engineering(conditions["rf_side_ohm"], "ohm"), "lo_side": engineering(conditions["lo_side_ohm"], "ohm"),
+        "lo_coupling": engineering(conditions["lo_coupling_farad"], "F"),
         "load": f"{engineering(conditions['load_ohm'], 'ohm')} in parallel with {engineering(conditions['load_farad'], 'F')}",
     }
     return [[port, PORTS[port][0], PORTS[port][1].format(**words), PORTS[port][2].format(**words)] for port in ports]
@@ -621,7 +626,7 @@ DIAGRAM = """\
               100 ohm to VCM,                followers, LO quad,            AC-coupled
               MN pair, R + MP (crossed)      R0 loads, output sources       followers
                                                    ^
- LOP, LON (on VLO) --------------------------------+ 100 ohm across the pins
+ LOP, LON -----------------------------------------+ 120 ohm across the pins, centre tap on VLO
 
  mlm_bias: beta multiplier with start-up, drives VCM (pin), VLO (pin), VPG, VFOL, VBP, VBG, VBN
 """
@@ -731,7 +736,8 @@ def document(parts):
         f"The benches drive RF from a differential {engineering(conditions['rf_ohm'], 'ohm')} source that rides on VCM, "
         "and input power is the available power of that source, per tone. The LO is a "
         f"{round(conditions['lo_dbm']) + 0:g} dBm differential sine at {conditions['lo_hz'] / 1e9:g} GHz from "
-        f"{engineering(conditions['lo_ohm'], 'ohm')}, riding on VLO. Each IF pin is loaded by "
+        f"{engineering(conditions['lo_ohm'], 'ohm')}, AC-coupled through {engineering(conditions['lo_coupling_farad'], 'F')} "
+        "per side in the mixing and two-tone benches and riding on VLO in the others. Each IF pin is loaded by "
         f"{engineering(conditions['load_ohm'], 'ohm')} in parallel with {engineering(conditions['load_farad'], 'F')} to ground.",
         "",
         "## Runs",

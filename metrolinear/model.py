@@ -263,12 +263,17 @@ print current_re current_im pins_re pins_im
 
 
 def lo_lines():
-    """The LO source of the benches with its sine replaced by DC, VLOP sweeping it up from balance and VLOM down."""
+    """The benches' 50 ohm LO source halves, driven at DC from VLO, VLOP sweeping up from balance and VLOM down.
+
+    The benches' sines and blocking capacitors are left out, because a DC sweep would see the capacitors open.
+    """
     lines = budget.mixing_stimulus().sections["LO"]
-    resistors = [line for line in lines if line.split()[0].upper().startswith("R")]
-    if len(resistors) != 2 or any(budget.spice_number(line.split()[3]) != 50 for line in resistors):
-        raise ModelError(f"the benches' LO section has {resistors}, two 50 ohm source halves expected")
-    return ["VLOP lop_mid vlo dc 0", "VLOM lop_mid lop_src dc 0", "ELON lon_src vlo lop_src vlo -1", *resistors]
+    resistors = {line.split()[2].lower(): line for line in lines if line.split()[0].upper().startswith("R")}
+    if sorted(resistors) != ["lon", "lop"] or any(budget.spice_number(line.split()[3]) != 50 for line in resistors.values()):
+        raise ModelError(f"the benches' LO section has {list(resistors.values())}, a 50 ohm source half on each pin expected")
+    plus, minus = (resistors[pin].split()[1] for pin in ("lop", "lon"))
+    return ["VLOP lop_mid vlo dc 0", f"VLOM lop_mid {plus} dc 0", f"ELON {minus} vlo {plus} vlo -1",
+            resistors["lop"], resistors["lon"]]
 
 
 def core_sweep(corner, shift):

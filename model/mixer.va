@@ -17,7 +17,7 @@ module mlm_mixer_model(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, vcm, vlo);
     parameter real i_limit = 10m from (0:inf);
 
     // CORE
-    parameter real r_lo = 100 from (0:inf);         // LO termination, across the pins
+    parameter real r_lo = 100 from (0:inf);         // LO termination, across the pins, tapped at VLO
     parameter real t_max = -175;                    // transresistance at full commutation
     parameter real v_switch = 0.25 from (0:inf);
     parameter real sharpness = 4 from [1:inf);
@@ -62,7 +62,8 @@ module mlm_mixer_model(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, vcm, vlo);
         i_rf = poly / pow(1 + pow(poly / i_limit, 8), 0.125);
 
         // CORE
-        I(lop, lon) <+ V(lop, lon) / r_lo;
+        I(lop, vlo) <+ 2 * V(lop, vlo) / r_lo;
+        I(lon, vlo) <+ 2 * V(lon, vlo) / r_lo;
         ratio = (V(lop, lon) - v_offset) / v_switch;
         commutation = ratio / pow(1 + pow(abs(ratio), sharpness), 1 / sharpness);
         i_core = t_max * commutation * i_rf / (2 * r_out);

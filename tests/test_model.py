@@ -116,6 +116,14 @@ def test_lo_termination_needs_points_near_balance():
         model.lo_termination(source_half, source_half)
 
 
+def test_lo_sweep_drives_the_source_halves_without_their_blocking_capacitors():
+    words = {line.split()[0].upper(): line.split() for line in model.lo_lines()}
+    assert not any(label.startswith("C") for label in words)
+    assert (words["RLOP"][2], words["RLON"][2]) == ("lop", "lon")
+    assert words["VLOM"][2] == words["RLOP"][1]
+    assert words["ELON"][1:5] == [words["RLON"][1], "vlo", words["RLOP"][1], "vlo"]
+
+
 # INPUT AND OUTPUT
 
 def test_input_fit_recovers_a_termination_with_capacitance():
