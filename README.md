@@ -2,13 +2,13 @@
 
 MetroLinear is a 1.2 V double-balanced down-conversion mixer for IHP SG13G2. It converts a 2.4 GHz RF input with a 2.3 GHz LO to a 100 MHz IF, and is meant for the receive path of a low-power radio, where its input intercept sets the blocker tolerance. The RF stage is linearized by derivative superposition: each strong-inversion NMOS transconductor has a weak-inversion PMOS with a series resistor beside it, and the two third-order terms, of opposite sign, subtract.
 
-The RF input is terminated on chip in 100 ohm and converted to current by the NMOS pair. The whole current flows through two low-impedance nodes (A and B), where small followers hold the level, into a wide LO-driven quad that commutates it into rppd loads. PMOS sources on the core outputs take the part of the DC that the loads cannot, so the outputs sit high enough for the switches to stay saturated at the LO peaks. The LO is terminated in 120 ohm across its pins, which keeps 55 % of its swing at the gates and so limits how far nodes A and B follow the LO's crest, inside the window that MN and the switches both need. AC-coupled PMOS followers drive the IF pins. A beta-multiplier reference with start-up biases every block and sets the RF and LO common modes.
+The RF input is terminated on chip in 100 ohm and converted to current by the NMOS pair. The whole current flows through two low-impedance nodes (A and B), where small followers hold the level, into a wide LO-driven quad that commutates it into rppd loads. PMOS sources on the core outputs take the part of the DC that the loads cannot, so the outputs sit high enough for the switches to stay saturated at the LO peaks. The LO is terminated in 120 ohm across its pins, which keeps 55 % of its swing at the gates and so limits how far nodes A and B follow the LO's crest, inside the window that MN and the switches both need. The termination is two 60 ohm halves whose centre tap is the VLO pin, so the quad's gates keep their DC level when the LO source is AC-coupled. AC-coupled PMOS followers drive the IF pins. A beta-multiplier reference with start-up biases every block and sets the RF and LO common modes.
 
 ```
  RFP/RFN --[100 ohm, tap to VCM]--> mlm_transconductor --IA/IB--> mlm_multiplier --OUTP/OUTN--> mlm_if_buffer --> IFP/IFN
                                      MN pair, R + MP (crossed)      followers, LO quad, R0,           AC-coupled followers
                                                                     output sources, 2 pF filters
- LOP/LON (on VLO) --[120 ohm across]---------------------------------> quad gates
+ LOP/LON --[2 x 60 ohm, tap to VLO]----------------------------------> quad gates
  mlm_bias: VCM (pin), VLO (pin), VPG, VFOL, VBP, VBG, VBN
 ```
 
@@ -41,9 +41,9 @@ The IIP3 stretch goal of +10 dBm at tt is missed. Its best figure is +8.34 dBm e
 | Drawn block | Own row | Limit | tt | slow_cold | fast_hot | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|---|---|---|
 | mlm_transconductor | transconductance per side at 2.4 GHz (mS) | at least 10 | 19.34 | 14.98 | 23.85 | 1525 | 176 |
-| mlm_multiplier | conversion gain from the driving gates to the outputs (dB) | at least 5.4 | 7.52 | 6.46 | 7.72 | 8032 | 662 |
+| mlm_multiplier | conversion gain from the driving gates to the outputs (dB) | at least 5.4 | 7.55 | 6.48 | 7.78 | 8032 | 672 |
 
-The block figures are extracted, from `signoff run signoff/transconductor.toml` on commit aea8a00 and `signoff run signoff/multiplier.toml` on commit 5b3b69e, which also pass the kit's DRC deck and LVS. The pictures are [doc/layout_transconductor.png](doc/layout_transconductor.png) and [doc/layout_multiplier.png](doc/layout_multiplier.png).
+The block figures are extracted, from `signoff run signoff/transconductor.toml` on commit aea8a00 and `signoff run signoff/multiplier.toml` on commit 0f4d259, which also pass the kit's DRC deck and LVS. The pictures are [doc/layout_transconductor.png](doc/layout_transconductor.png) and [doc/layout_multiplier.png](doc/layout_multiplier.png).
 
 ## Model
 
@@ -108,7 +108,7 @@ Other needs: ngspice 45, OpenVAF, Magic and KLayout with the IHP SG13G2 kit unde
 |---|---|
 | VDD, VSS | 1.08 to 1.32 V supply |
 | RFP, RFN | RF input, terminated in 100 ohm to VCM |
-| LOP, LON | LO input, 0 dBm differential, DC level from VLO |
+| LOP, LON | LO input, 0 dBm differential, DC level from the termination's tap on VLO |
 | IFP, IFN | IF output, into 5 kohm in parallel with 1 pF each |
 | VCM | RF common mode (output, 20 pF on chip) |
-| VLO | LO common mode (output, for the LO source to ride on) |
+| VLO | LO common mode (output, the LO termination's centre tap, which a DC-coupled LO source can ride on) |
