@@ -14,7 +14,7 @@ VDD vdd 0 {vdd}
 * bias still drives its VPG net.
 .subckt mlm_mixer_branch_off VDD VSS RFP RFN LOP LON IFP IFN VCM VLO
 XGM RFP RFN IA IB VCM VDD VDD VSS mlm_transconductor
-XCORE IA IB LOP LON OUTP OUTN VFOL VBP VDD VSS mlm_multiplier
+XCORE IA IB LOP LON OUTP OUTN VFOL VBP VLO VDD VSS mlm_multiplier
 XBUF OUTP OUTN IFP IFN VBG VBN VDD VSS mlm_if_buffer
 XBIAS VDD VSS VCM VPG VLO VFOL VBP VBG VBN mlm_bias
 XWCM VCM VSS cparasitic c=30f
@@ -31,11 +31,13 @@ XWON OUTN VSS cparasitic c=20f
 * WITH THE BRANCH
 
 * LO
-* 0 dBm differential from 100 ohm, riding on the VLO pin.
-VLOP lop_src vlo sin(0 0.4472 2.3G)
-VLON lon_src vlo sin(0 -0.4472 2.3G)
-RLOP lop_src lop 50
-RLON lon_src lon 50
+* 0 dBm differential from 100 ohm, AC-coupled as in the two-tone bench.
+VLOP lop_src 0 sin(0 0.4472 2.3G)
+VLON lon_src 0 sin(0 -0.4472 2.3G)
+CLOP lop_src lop_coupled 20p
+CLON lon_src lon_coupled 20p
+RLOP lop_coupled lop 50
+RLON lon_coupled lon 50
 
 * RF
 * Available power pin_dbm per tone from 100 ohm differential, riding on the VCM pin.
@@ -58,10 +60,12 @@ CLN ifn 0 1p
 * WITH MP OFF
 
 * LO
-VLOP_OFF lop_src_off vlo_off sin(0 0.4472 2.3G)
-VLON_OFF lon_src_off vlo_off sin(0 -0.4472 2.3G)
-RLOP_OFF lop_src_off lop_off 50
-RLON_OFF lon_src_off lon_off 50
+VLOP_OFF lop_src_off 0 sin(0 0.4472 2.3G)
+VLON_OFF lon_src_off 0 sin(0 -0.4472 2.3G)
+CLOP_OFF lop_src_off lop_coupled_off 20p
+CLON_OFF lon_src_off lon_coupled_off 20p
+RLOP_OFF lop_coupled_off lop_off 50
+RLON_OFF lon_coupled_off lon_off 50
 
 * RF
 VRFP1_OFF rfp_src_off rfp_mid_off sin(0 {vrf} 2.4G)
