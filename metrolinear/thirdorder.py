@@ -1,5 +1,3 @@
-import math
-
 import numpy as np
 
 from metrolinear.budget import BudgetError, fit_coefficients
@@ -34,11 +32,12 @@ def groups(offsets, tolerance=1e-6):
 
 
 def null_overdrive(volts, amps, offsets, overdrives):
-    """MN's overdrive where its g3 crosses from expansive to compressive, from a sweep nested in gate offsets.
+    """MN's overdrive where its g3 first crosses from expansive to compressive, from a sweep nested in gate offsets.
 
     Each offset group holds a differential sweep; its g3 is fitted, and its overdrive is the
-    probe's at zero differential input. The crossing is interpolated linearly between the two
-    groups that bracket it. A sweep that never crosses, or crosses more than once, fails.
+    probe's at zero differential input. The lowest crossing is interpolated linearly between
+    the two groups that bracket it. Far above it, the switches that hold the drains leave
+    saturation and g3 swings again, which is not MN's null. A sweep that never crosses fails.
     """
     volts, amps, offsets, overdrives = (np.asarray(column, float) for column in (volts, amps, offsets, overdrives))
     if not volts.shape == amps.shape == offsets.shape == overdrives.shape:
@@ -54,9 +53,7 @@ def null_overdrive(volts, amps, offsets, overdrives):
         raise ThirdOrderError(f"{len(points)} offsets are too few to find a null")
 
     crossings = [(low, high) for low, high in zip(points[:-1], points[1:]) if low[1] > 0 >= high[1]]
-    signs = [math.copysign(1, value) for _, value in points]
-    changes = sum(1 for first, second in zip(signs[:-1], signs[1:]) if first != second)
-    if len(crossings) != 1 or changes != 1:
-        raise ThirdOrderError(f"g3 changes sign {changes} times over overdrives {points[0][0]:.3f} to {points[-1][0]:.3f} V")
+    if not crossings:
+        raise ThirdOrderError(f"g3 never turns from expansive to compressive over overdrives {points[0][0]:.3f} to {points[-1][0]:.3f} V")
     (low_v, low_g3), (high_v, high_g3) = crossings[0]
     return low_v + (high_v - low_v) * low_g3 / (low_g3 - high_g3)

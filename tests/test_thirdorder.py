@@ -62,8 +62,15 @@ def test_null_with_the_outer_sweep_in_either_order():
 
 
 def test_a_sweep_that_never_crosses_fails():
-    with pytest.raises(ThirdOrderError, match="0 times"):
+    with pytest.raises(ThirdOrderError, match="never turns"):
         null_overdrive(*nested(null=0.5))
+
+
+def test_the_lowest_crossing_is_the_null():
+    volts, amps, offsets, overdrives = nested(null=0.18)
+    high = overdrives > 0.25
+    amps[high] += 60e-3 * VOLTS[np.arange(amps.size) % VOLTS.size][high] ** 3
+    assert null_overdrive(volts, amps, offsets, overdrives) == pytest.approx(0.18, abs=1e-4)
 
 
 def test_a_sweep_that_crosses_the_wrong_way_fails():
