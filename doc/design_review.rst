@@ -5,7 +5,9 @@ The plan was reviewed before design work began, and a second reading of it
 raised four more cases (S1 to S4). The revised plan after the first cut was
 read again against the landed netlists (R12 to R16), and more cases came
 from the first cut, the drawn core and the model (F1 to F10). The drawn core
-was then measured again (R17 to R24). Each case below was worked through the
+was then measured again (R17 to R24), and the intercept redesign was
+measured with its branch turned off (R30 to R34, and R36 to R40 from the
+plan that followed). Each case below was worked through the
 plan and, where the circuit now exists, checked by the shortest simulation
 that shows it. Figures come from ``signoff run signoff/mixer.toml``, in which
 the transconductor and the multiplier are extracted and the bias and IF
@@ -375,3 +377,100 @@ buffer are schematics, unless a row names another run.
      - Fixed. The main job passes when every failed row is pending, the
        layout tools write to logs, and the job prints where the table is.
      - ``make main``, ``tests/test_verdict.py``
+   * - R30
+     - Whole extracted mixer with MP's gate tied to VDD: the IIP3 moves by
+       under 0.1 dB, and the README said that the two third-order terms
+       subtract, which no run showed.
+     - blocks the specification's technique
+     - Not fixed. Three attempts with MN past its null and a lightly
+       degenerated branch (lighter, AC-coupled MN gates, ten times
+       stronger) gave at most +0.23 dB of worth on the schematic at tt.
+       The branch draws its distortion current from the RF pin and returns
+       its rectified current through VCM, and MN takes both back. The
+       landed design is kept, the row is pending, and the README says what
+       the branch does.
+     - own row branch_worth (-0.07 dB at tt, CI), ``make branch``
+       (doc/branch.md), branch note
+   * - R31
+     - MN's overdrive is 0.153, 0.152 and 0.173 V, below the 0.21 V where
+       its g3 crosses zero with its drains held, so MN is expansive.
+     - blocks the specification's technique
+     - Not changed, for the reason in R30. The transconductor bench now
+       prints MN's overdrive, its null and both g3 with their signs. With
+       its drains on the bench's common-gate switches MN reads compressive
+       at every corner (-1.66, -1.33 and -3.14 mA/V^3, 23, 12 and 47 mV
+       past that null) and the branch expansive (+0.23, +0.20 and +0.69);
+       with ideally held drains MN is expansive (+1.37 at tt, ``make
+       budget``). A bias-law table for MN past its null is in the bias-law
+       note.
+     - transconductor bench at every corner and crossing, bias-law note
+   * - R32
+     - quad_current read the port current of A and B, and its troughs come
+       from node A's fall through the port capacitance, not from MN near
+       cut-off; the switches' own current would miss at tt too.
+     - pending reason not true
+     - The row is renamed port_current (figure port_min_ratio) and its
+       pending reason gives the cause. At the trough node A falls at about
+       1.6 V/ns while MN carries 0.29 to 0.46 of its mean, and the channel
+       current reads 0.136, 0.032 and 0.282 (scratch two-tone runs on the
+       schematic).
+     - own row port_current, port current note
+   * - R33
+     - An AC-coupled LO, or the planned LO buffer: nothing inside the IP
+       held the quad's gates at VLO.
+     - a user trips over it
+     - Fixed. The LO termination is two 60 ohm halves (120.05 ohm across at
+       tt) with the centre tap on VLO, drawn in the multiplier, which passes
+       DRC and LVS. The mixing and two-tone benches drive the LO through
+       20 pF blocking capacitors, and VLO moves 0.21 mV under the LO.
+     - mixing and twotone at every corner, ``signoff/multiplier.toml``,
+       LO centre-tap note
+   * - R34
+     - A fresh clone: ``make main`` failed because it piped into tee before
+       build/signoff existed.
+     - a user trips over it
+     - Fixed. The recipe makes the folder first.
+     - the README's commands on a fresh clone
+   * - R36
+     - slow_cold: with MN at 0.23 to 0.26 V of overdrive the 1.08 V stack
+       is 46 to 72 mV short.
+     - blocks the technique at slow_cold
+     - Measured, not applied. With MN just at its null (33 uA/um) MN's
+       drain margin is -25 mV at slow_cold and -16 mV at ss, 1.08 V, 85 C.
+       Node A's swing is the largest item (265 mV); a 100 ohm LO
+       termination with node A 30 mV higher closes it to -4 mV, for about
+       2 dB of intercept below the landed design.
+     - stack note (scratch two-tone runs on the schematic)
+   * - R37
+     - A pure overdrive hold spreads gm by about 1 dB low at fast_hot and at
+       ff, 1.08 V, 85 C.
+     - blocks conv_gain at a crossing
+     - A table of overdrive, g3 and gm at the three corners and four
+       crossings compares the landed law, a current law from I_Q and an
+       overdrive hold at 0.23 V. The overdrive hold follows the null best
+       and keeps MN's gm within 17.8 to 21.6 mS per side. No law was put
+       into the bias block, for the reason in R30.
+     - bias-law note
+   * - R38
+     - Output sources left on today's law while MN moves to a new one leave
+       the load drop under the floor at fast_hot.
+     - blocks iip3 and conv_gain at fast_hot
+     - Not applied, since MN's law is unchanged; the sources keep the law
+       that follows MN's feed less the load's flat-drop share.
+     - budget operating point, ``make crossings``
+   * - R39
+     - fast_hot with R about 260 ohm: MP keeps 10 to 22 mV of source-drain
+       voltage without a lift, and a lift of 0.58 mA moves MN's gate.
+     - blocks the branch at fast_hot
+     - Not applied, since the branch is unchanged (5.2 kohm, lifted by
+       7.9 kohm from the supply). In the attempts the lift stayed near
+       0.1 mA with R of 0.3 to 1.3 kohm, and MP kept at least 55 mV over
+       4 kT/q.
+     - mp_saturation row at every corner
+   * - R40
+     - tt with MN at 2.4 to 2.8 mA: the output sources' noise may take the
+       noise figure past the 15 dB target.
+     - may cost the NF target
+     - Not run, because no candidate with MN at the higher current was
+       kept. The kept design's noise figure is in the nf_dsb row.
+     - nf_dsb

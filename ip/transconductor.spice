@@ -11,8 +11,10 @@ XMNN IB RFN VSS VSS sg13_lv_nmos w=96u l=0.13u ng=24
 
 * DERIVATIVE SUPERPOSITION BRANCHES
 * The drains cross over: MP on the RFP side sources into IB while MN on the
-* RFP side sinks from IA, so their first-order currents add in IA - IB and
-* their third-order currents, of opposite sign, subtract.
+* RFP side sinks from IA, so their first-order currents add in IA - IB. On the
+* transconductor bench MP's third-order term is expansive and MN's compressive,
+* but the branch cancels only a seventh of MN's at tt, and on the whole mixer it
+* moves the intercept by under 0.1 dB.
 XRP RFP SP VSS rppd w=1u l=20u b=0 ; 5.2 kohm, chosen on the whole mixer, where the extracted intercept moves under 0.15 dB with it
 XRN RFN SN VSS rppd w=1u l=20u b=0
 XMPP IB VPG SP VDD sg13_lv_pmos w=96u l=0.13u ng=24 ; weak inversion at 9.3 uA at tt, wide so that I stays well below its specific current

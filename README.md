@@ -1,6 +1,6 @@
 # MetroLinear Mixer
 
-MetroLinear is a 1.2 V double-balanced down-conversion mixer for IHP SG13G2. It converts a 2.4 GHz RF input with a 2.3 GHz LO to a 100 MHz IF, and is meant for the receive path of a low-power radio, where its input intercept sets the blocker tolerance. The RF stage is linearized by derivative superposition: each strong-inversion NMOS transconductor has a weak-inversion PMOS with a series resistor beside it, and the two third-order terms, of opposite sign, subtract.
+MetroLinear is a 1.2 V double-balanced down-conversion mixer for IHP SG13G2. It converts a 2.4 GHz RF input with a 2.3 GHz LO to a 100 MHz IF, and is meant for the receive path of a low-power radio, where its input intercept sets the blocker tolerance. The RF stage carries the derivative-superposition branch of the specification: beside each NMOS transconductor, a weak-inversion PMOS with a series resistor, whose drain crosses to the other side. On the transconductor's own bench the two third-order terms have opposite signs, but the branch cancels only a seventh of MN's at tt, and on the whole mixer it moves the intercept by under 0.3 dB at every corner, so today the intercept is set by the core and MN's bias rather than by the branch (see Results).
 
 The RF input is terminated on chip in 100 ohm and converted to current by the NMOS pair. The whole current flows through two low-impedance nodes (A and B), where small followers hold the level, into a wide LO-driven quad that commutates it into rppd loads. PMOS sources on the core outputs take the part of the DC that the loads cannot, so the outputs sit high enough for the switches to stay saturated at the LO peaks. The LO is terminated in 120 ohm across its pins, which keeps 55 % of its swing at the gates and so limits how far nodes A and B follow the LO's crest, inside the window that MN and the switches both need. The termination is two 60 ohm halves whose centre tap is the VLO pin, so the quad's gates keep their DC level when the LO source is AC-coupled. AC-coupled PMOS followers drive the IF pins. A beta-multiplier reference with start-up biases every block and sets the RF and LO common modes.
 
@@ -37,7 +37,7 @@ The transconductor and the multiplier are drawn, and every whole-mixer row takes
 
 In the same run, 8 fixed-seed mismatch samples at tt give a gain from 5.14 to 5.74 dB and an IIP3 from +7.98 to +8.26 dBm (sigma 0.09 dB, against 0.38 dB before the VCM replica was enlarged, in `signoff sim signoff/mixer.toml mixing twotone --corner tt` on commit 5b0af09). `make mismatch` ([doc/mismatch.md](doc/mismatch.md)) gives, over 8 samples each, a least IIP3 of +6.33 dBm at slow_cold and +4.93 dBm at ss, 1.08 V, 85 C, and a least gain of 5.46 and 4.73 dB there. `make crossings` ([doc/crossings.md](doc/crossings.md)) gives a least gain of 4.70 dB and a least IIP3 of +5.54 dBm over the supply and temperature crossings of each corner and seven crossings of process, passives, supply and temperature, with MN's and MP's saturation margins held at every one. Both were run on commit ee6fb5f, before the branch lift was redrawn as one strip, which moved the nominal gain and IIP3 by under 0.01 dB.
 
-The IIP3 stretch goal of +10 dBm at tt is missed. Its best figure is +8.34 dBm extracted and +9.62 dBm on the schematic, and the attempts are in [doc/notes/intercept_whole_mixer.md](doc/notes/intercept_whole_mixer.md). The model's gain is 0.60 to 0.94 dB above the transistors' at every corner, and its IIP3 1.5 to 5 dB below theirs, because the transconductor's common-mode square-law current is not in the model. The port-current row reads the quad's, the follower's and the port capacitance's current through 0 V sources in a copy of the top, and it stays pending at slow_cold. The branch row compares the mixer with a bench copy of the top whose VPG port of mlm_transconductor is on VDD, under the two-tone stimulus, and its figure is from `signoff sim signoff/mixer.toml branch --corner tt --samples 0` on commit 159351e ([doc/notes/branch_as_knob.md](doc/notes/branch_as_knob.md)). The error budget, with the intercept split by block at each corner, is in [doc/budget.md](doc/budget.md) (`make budget`, schematic). What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+The IIP3 stretch goal of +10 dBm at tt is missed. Its best figure is +8.34 dBm extracted and +9.62 dBm on the schematic, and the attempts are in [doc/notes/intercept_whole_mixer.md](doc/notes/intercept_whole_mixer.md). The model's gain is 0.60 to 0.94 dB above the transistors' at every corner, and its IIP3 1.5 to 5 dB below theirs, because the transconductor's common-mode square-law current is not in the model. The port-current row reads the quad's, the follower's and the port capacitance's current through 0 V sources in a copy of the top, and it stays pending at slow_cold. The branch row compares the mixer with a bench copy of the top whose VPG port of mlm_transconductor is on VDD, which turns MP off and keeps its capacitance, under the two-tone stimulus. `make branch` ([doc/branch.md](doc/branch.md)) gives a worth of -0.07, -0.05, +0.09 and +0.25 dB at tt, slow_cold, fast_hot and ss, 1.08 V, 85 C, against the 3 dB that the row asks at tt, so the row is pending. Three attempts with MN moved just past its third-order null and a lightly degenerated branch reached +0.23 dB at best on the schematic. The branch draws its distortion current from the RF pin and returns its rectified current through VCM, and MN, with 50 times its gm, takes both back, so the design as landed was kept. The attempts are in [doc/notes/branch_as_knob.md](doc/notes/branch_as_knob.md), the 1.08 V stack with MN past its null in [doc/notes/stack_past_null.md](doc/notes/stack_past_null.md), and a table of bias laws against MN's null in [doc/notes/mn_bias_law.md](doc/notes/mn_bias_law.md). The error budget, with the intercept split by block at each corner, is in [doc/budget.md](doc/budget.md) (`make budget`, schematic). What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 | Drawn block | Own row | Limit | tt | slow_cold | fast_hot | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|---|---|---|
@@ -45,6 +45,17 @@ The IIP3 stretch goal of +10 dBm at tt is missed. Its best figure is +8.34 dBm e
 | mlm_multiplier | conversion gain from the driving gates to the outputs (dB) | at least 5.4 | 7.55 | 6.48 | 7.78 | 8032 | 672 |
 
 The block figures are extracted, from `signoff run signoff/transconductor.toml` on commit aea8a00 and `signoff run signoff/multiplier.toml` on commit 0f4d259, which also pass the kit's DRC deck and LVS. The pictures are [doc/layout_transconductor.png](doc/layout_transconductor.png) and [doc/layout_multiplier.png](doc/layout_multiplier.png).
+
+The transconductor bench also prints MN's and the branch's third-order terms, from DC sweeps of the extracted transconductor on kit stand-ins of the bias and of the multiplier at LO balance, in `signoff sim signoff/transconductor.toml transconductor --corner tt,slow_cold,fast_hot` on commit 49126a1. Each g3 is that of the differential drain current against the source's open-circuit differential voltage, positive when expansive, and MN's null is the overdrive where its g3 turns compressive.
+
+| Transconductor bench | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| MN's overdrive (V) | 0.162 | 0.139 | 0.197 |
+| Overdrive of MN's null (V) | 0.149 | 0.136 | 0.160 |
+| MN's g3, MP off (mA/V^3) | -1.66 | -1.33 | -3.14 |
+| The branch's g3 (mA/V^3) | +0.23 | +0.20 | +0.69 |
+
+On the bench's common-gate switches node A falls as MN's current rises, which makes MN compressive. With its drains held by ideal sources instead, as in the budget's diagnostic sweep, MN reads expansive (+1.37 mA/V^3 at tt, `make budget`, schematic), and one MN finger with its drain held at 0.32 V has its null at 0.21 V ([doc/notes/mn_bias_law.md](doc/notes/mn_bias_law.md)).
 
 ## Model
 
