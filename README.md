@@ -14,28 +14,28 @@ The RF input is terminated on chip in 100 ohm and converted to current by the NM
 
 ## Results
 
-The transconductor and the multiplier are drawn, and every whole-mixer row takes their extracted netlists (capacitance only). The bias and IF buffer blocks are still schematics, so signoff labels the rows "on the schematic". The figures below are from the datasheet's table run, `signoff sim signoff/mixer.toml mixing twotone noise offset startup model`, on commit aea8a00 (the circuits of this revision), and [doc/datasheet.md](doc/datasheet.md) holds them with its curves. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs).
+The transconductor and the multiplier are drawn, and every whole-mixer row takes their extracted netlists (capacitance only). The bias and IF buffer blocks are still schematics, so signoff labels the rows "on the schematic". The figures below are from the datasheet's table run, `signoff sim signoff/mixer.toml mixing twotone noise offset startup branch model`, on commit 277e599 (the circuits of this revision), and [doc/datasheet.md](doc/datasheet.md) holds them with its curves. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Limit | Netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| Conversion gain (dB) | at least 4 | extracted | 5.47 | 5.82 | 5.36 |
-| IIP3, -15 dBm per tone (dBm) | at least +3 | extracted | +8.18 | +6.71 | +7.78 |
-| IIP3 stretch goal (dBm) | at least +10 at tt | extracted | +8.18 (missed) | | |
-| IF offset, 3 sigma of 24 samples (mV) | within 30 | extracted | 2.1 | | |
+| Conversion gain (dB) | at least 4 | extracted | 5.48 | 5.83 | 5.39 |
+| IIP3, -15 dBm per tone (dBm) | at least +3 | extracted | +8.51 | +6.96 | +8.11 |
+| IIP3 stretch goal (dBm) | at least +10 at tt | extracted | +8.51 (missed) | | |
+| IF offset, 3 sigma of 24 samples (mV) | within 30 | extracted | 2.3 | | |
 | Start-up from a 1 us ramp (us) | at most 2 | extracted | 1.04 | 1.21 | 0.93 |
 | Start-up from the zero state (us) | at most 2 | extracted | 0.24 | 0.32 | 0.21 |
 | DSB noise figure, .noise estimate (dB) | at most 16 | extracted | 14.4 | | |
 | Supply power (mW) | at most 18 | extracted | 8.6 | | |
-| Model agreement, model gain less the transistors' (dB) | within 1.5 | model on the extracted core | 0.73 | 0.60 | 0.94 |
-| Model IIP3, reported (dBm) | | model on the extracted core | +3.73 | +1.67 | +6.28 |
-| Model input 1 dB compression, stretch (dBm) | at least -8 | model on the extracted core | -5.17 | -7.13 | -3.68 |
-| MP source-drain voltage, least, own row (mV) | at least 100 | extracted | 316 | 337 | 287 |
-| MN drain margin over its saturation voltage, least, own row (mV) | at least 0 | extracted | 38 | 34 | 49 |
-| MP source-drain voltage less 4 kT/q, least, own row (mV) | at least 0 | extracted | 213 | 256 | 163 |
-| Port current of node A or B over its mean, least, own row | at least 0.2 | extracted | 0.25 | 0.16 (pending) | 0.36 |
-| IIP3 with the MP branches less that with MP's gate on the supply, own row (dB) | at least 3 at tt | extracted | 0.01 (missed) | | |
+| Model agreement, model gain less the transistors' (dB) | within 1.5 | model on the extracted core | 0.74 | 0.61 | 0.95 |
+| Model IIP3, reported (dBm) | | model on the extracted core | +3.71 | +1.67 | +6.29 |
+| Model input 1 dB compression, stretch (dBm) | at least -8 | model on the extracted core | -5.19 | -7.13 | -3.68 |
+| MP source-drain voltage, least, own row (mV) | at least 100 | extracted | 315 | 335 | 285 |
+| MN drain margin over its saturation voltage, least, own row (mV) | at least 0 | extracted | 44 | 40 | 54 |
+| MP source-drain voltage less 4 kT/q, least, own row (mV) | at least 0 | extracted | 211 | 254 | 162 |
+| Port current of node A or B over its mean, least, own row | at least 0.2 | extracted | 0.25 | 0.17 (pending) | 0.36 |
+| IIP3 with the MP branches less that with MP's gate on the supply, own row (dB) | at least 3 at tt | extracted | -0.07 (pending) | | |
 
-In the same run, 8 fixed-seed mismatch samples at tt give a gain from 5.14 to 5.74 dB and an IIP3 from +7.98 to +8.26 dBm (sigma 0.09 dB, against 0.38 dB before the VCM replica was enlarged, in `signoff sim signoff/mixer.toml mixing twotone --corner tt` on commit 5b0af09). `make mismatch` ([doc/mismatch.md](doc/mismatch.md)) gives, over 8 samples each, a least IIP3 of +6.33 dBm at slow_cold and +4.93 dBm at ss, 1.08 V, 85 C, and a least gain of 5.46 and 4.73 dB there. `make crossings` ([doc/crossings.md](doc/crossings.md)) gives a least gain of 4.70 dB and a least IIP3 of +5.54 dBm over the supply and temperature crossings of each corner and seven crossings of process, passives, supply and temperature, with MN's and MP's saturation margins held at every one. Both were run on commit ee6fb5f, before the branch lift was redrawn as one strip, which moved the nominal gain and IIP3 by under 0.01 dB.
+In the same run, 8 fixed-seed mismatch samples at tt give a gain from 5.37 to 5.88 dB and an IIP3 from +8.21 to +8.57 dBm. The mixing and two-tone benches drive the LO through blocking capacitors since the LO termination got its centre tap on VLO, and that alone raised the IIP3 at tt by about 0.3 dB against the LO source riding on VLO ([doc/notes/lo_centre_tap.md](doc/notes/lo_centre_tap.md)). `make mismatch` ([doc/mismatch.md](doc/mismatch.md)) gives, over 8 samples each, a least IIP3 of +6.33 dBm at slow_cold and +4.93 dBm at ss, 1.08 V, 85 C, and a least gain of 5.46 and 4.73 dB there. `make crossings` ([doc/crossings.md](doc/crossings.md)) gives a least gain of 4.70 dB and a least IIP3 of +5.54 dBm over the supply and temperature crossings of each corner and seven crossings of process, passives, supply and temperature, with MN's and MP's saturation margins held at every one. Both were run on commit ee6fb5f, before the branch lift was redrawn as one strip, which moved the nominal gain and IIP3 by under 0.01 dB.
 
 The IIP3 stretch goal of +10 dBm at tt is missed. Its best figure is +8.34 dBm extracted and +9.62 dBm on the schematic, and the attempts are in [doc/notes/intercept_whole_mixer.md](doc/notes/intercept_whole_mixer.md). The model's gain is 0.60 to 0.94 dB above the transistors' at every corner, and its IIP3 1.5 to 5 dB below theirs, because the transconductor's common-mode square-law current is not in the model. The port-current row reads the quad's, the follower's and the port capacitance's current through 0 V sources in a copy of the top, and it stays pending at slow_cold. The branch row compares the mixer with a bench copy of the top whose VPG port of mlm_transconductor is on VDD, which turns MP off and keeps its capacitance, under the two-tone stimulus. `make branch` ([doc/branch.md](doc/branch.md)) gives a worth of -0.07, -0.05, +0.09 and +0.25 dB at tt, slow_cold, fast_hot and ss, 1.08 V, 85 C, against the 3 dB that the row asks at tt, so the row is pending. Three attempts with MN moved just past its third-order null and a lightly degenerated branch reached +0.23 dB at best on the schematic. The branch draws its distortion current from the RF pin and returns its rectified current through VCM, and MN, with 50 times its gm, takes both back, so the design as landed was kept. The attempts are in [doc/notes/branch_as_knob.md](doc/notes/branch_as_knob.md), the 1.08 V stack with MN past its null in [doc/notes/stack_past_null.md](doc/notes/stack_past_null.md), and a table of bias laws against MN's null in [doc/notes/mn_bias_law.md](doc/notes/mn_bias_law.md). The error budget, with the intercept split by block at each corner, is in [doc/budget.md](doc/budget.md) (`make budget`, schematic). What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
