@@ -11,7 +11,7 @@ The RF input is terminated on chip in 100 ohm. The transconductor's current flow
               100 ohm to VCM,                followers, LO quad,            AC-coupled
               MN pair, R + MP (crossed)      R0 loads, output sources       followers
                                                    ^
- LOP, LON (on VLO) --------------------------------+ 100 ohm across the pins
+ LOP, LON -----------------------------------------+ 120 ohm across the pins, centre tap on VLO
 
  mlm_bias: beta multiplier with start-up, drives VCM (pin), VLO (pin), VPG, VFOL, VBP, VBG, VBN
 ```
@@ -24,12 +24,12 @@ The RF input is terminated on chip in 100 ohm. The transconductor's current flow
 | VSS | ground | ground | ground |
 | RFP | input | RF input, terminated on chip in 100 ohm to VCM | 50 ohm from the RF source, which rides on VCM |
 | RFN | input | RF input | as RFP, opposite phase |
-| LOP | input | LO input, 100 ohm across LOP and LON, DC level from VLO | 50 ohm from the LO source, which rides on VLO |
+| LOP | input | LO input, 120 ohm across LOP and LON, centre tap on VLO | 50 ohm and 20 pF in series from the LO source |
 | LON | input | LO input | as LOP, opposite phase |
 | IFP | output | IF output, AC-coupled source follower | 5 kohm in parallel with 1 pF to ground |
 | IFN | output | IF output | as IFP |
 | VCM | output | RF common mode, 20 pF on chip | return of the RF source |
-| VLO | output | LO common mode | return of the LO source |
+| VLO | output | LO common mode, the LO termination's centre tap | open in the mixing and two-tone benches, return of the LO source in the others |
 
 ## Operating conditions
 
@@ -41,7 +41,7 @@ The supply spans 1.08 to 1.32 V and the temperature -40 to 85 C. We sign off at 
 | slow_cold | ss | 1.08 | -40 | wcs | wcs | wcs |
 | fast_hot | ff | 1.32 | 85 | bcs | bcs | bcs |
 
-The benches drive RF from a differential 100 ohm source that rides on VCM, and input power is the available power of that source, per tone. The LO is a 0 dBm differential sine at 2.3 GHz from 100 ohm, riding on VLO. Each IF pin is loaded by 5 kohm in parallel with 1 pF to ground.
+The benches drive RF from a differential 100 ohm source that rides on VCM, and input power is the available power of that source, per tone. The LO is a 0 dBm differential sine at 2.3 GHz from 100 ohm, AC-coupled through 20 pF per side in the mixing and two-tone benches and riding on VLO in the others. Each IF pin is loaded by 5 kohm in parallel with 1 pF to ground.
 
 ## Runs
 
@@ -49,7 +49,7 @@ The benches drive RF from a differential 100 ohm source that rides on VCM, and i
 
 | Run | Command | Netlist |
 |---|---|---|
-| table | `signoff sim signoff/mixer.toml mixing twotone noise offset startup model -j 8 --out build/signoff/datasheet_table` | extracted core |
+| table | `signoff sim signoff/mixer.toml mixing twotone noise offset startup branch model -j 8 --out build/signoff/datasheet_table` | extracted core |
 | model | `signoff sim signoff/mixer.toml model --corner tt --out build/signoff/datasheet_model` | extracted core, then the Verilog-A model |
 | curves | `signoff sim signoff/datasheet/datasheet.toml curves --corner tt --out build/signoff/datasheet_curves` | extracted core |
 
@@ -59,24 +59,25 @@ Every value below comes from the table run. Source and status are as signoff's t
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
-| `function_tt` | at least 4 | dB | 5.47 |  |  | extracted core | met on the schematic |
-| `conv_gain` | at least 4 | dB | 5.47 | 5.82 | 5.36 | extracted core | met on the schematic |
-| `iip3` | at least 3 | dBm | 8.18 | 6.71 | 7.78 | extracted core | met on the schematic |
-| `iip3_stretch` | at least 10, stretch | dBm | 8.18 |  |  | extracted core | missed on the schematic (stretch) |
-| `if_offset` | -30 to 30 | mV | -1.99 to 2.06 (3sigma of 24 samples) |  |  | extracted core | met on the schematic |
+| `function_tt` | at least 4 | dB | 5.48 |  |  | extracted core | met on the schematic |
+| `conv_gain` | at least 4 | dB | 5.48 | 5.83 | 5.39 | extracted core | met on the schematic |
+| `iip3` | at least 3 | dBm | 8.51 | 6.96 | 8.11 | extracted core | met on the schematic |
+| `iip3_stretch` | at least 10, stretch | dBm | 8.51 |  |  | extracted core | missed on the schematic (stretch) |
+| `if_offset` | -30 to 30 | mV | -2.02 to 2.34 (3sigma of 24 samples) |  |  | extracted core | met on the schematic |
 | `startup` | at most 2 | us | 1.04 | 1.21 | 0.931 | extracted core | met on the schematic |
-| `startup_zero` | at most 2 | us | 0.237 | 0.316 | 0.205 | extracted core | met on the schematic |
+| `startup_zero` | at most 2 | us | 0.237 | 0.315 | 0.205 | extracted core | met on the schematic |
 | `nf_dsb` | at most 16 | dB | 14.4 |  |  | extracted core | met on the schematic |
 | `power` | at most 18 | mW | 8.61 |  |  | extracted core | met on the schematic |
-| `model_agreement` | at most 1.5 | dB | 0.729 | 0.601 | 0.938 | model (fitted on the extracted core) | met on the schematic |
-| `model_iip3` | reported | dBm | 3.73 | 1.67 | 6.28 | model (fitted on the extracted core) | measured on the schematic (stretch) |
-| `model_p1db` | at least -8, stretch | dBm | -5.17 | -7.13 | -3.68 | model (fitted on the extracted core) | met on the schematic (stretch) |
-| `mp_headroom` | at least 100 | mV | 316 | 337 | 287 | extracted core | met on the schematic |
-| `mn_saturation` | at least 0 | mV | 38.1 | 34.0 | 49.0 | extracted core | met on the schematic |
-| `mp_saturation` | at least 0 | mV | 213 | 256 | 163 | extracted core | met on the schematic |
-| `quad_current` | at least 0.2 |  | 0.249 | 0.163 | 0.360 | extracted core | missed on the schematic, pending |
-| `conv_gain_mismatch` | at least 4 | dB | 5.14 to 5.74 (8 samples) |  |  | extracted core | met on the schematic |
-| `iip3_mismatch` | at least 3 | dBm | 7.98 to 8.26 (8 samples) |  |  | extracted core | met on the schematic |
+| `model_agreement` | at most 1.5 | dB | 0.740 | 0.606 | 0.954 | model (fitted on the extracted core) | met on the schematic |
+| `model_iip3` | reported | dBm | 3.71 | 1.67 | 6.29 | model (fitted on the extracted core) | measured on the schematic (stretch) |
+| `model_p1db` | at least -8, stretch | dBm | -5.19 | -7.13 | -3.68 | model (fitted on the extracted core) | met on the schematic (stretch) |
+| `mp_headroom` | at least 100 | mV | 315 | 335 | 285 | extracted core | met on the schematic |
+| `mn_saturation` | at least 0 | mV | 43.6 | 40.0 | 53.6 | extracted core | met on the schematic |
+| `mp_saturation` | at least 0 | mV | 211 | 254 | 162 | extracted core | met on the schematic |
+| `port_current` | at least 0.2 |  | 0.253 | 0.168 | 0.364 | extracted core | missed on the schematic, pending |
+| `branch_worth` | at least 3 | dB | -0.0703 |  |  | extracted core | missed on the schematic, pending |
+| `conv_gain_mismatch` | at least 4 | dB | 5.37 to 5.88 (8 samples) |  |  | extracted core | met on the schematic |
+| `iip3_mismatch` | at least 3 | dBm | 8.21 to 8.57 (8 samples) |  |  | extracted core | met on the schematic |
 
 What each row measures:
 
@@ -95,7 +96,8 @@ What each row measures:
 - `mp_headroom`: least source-drain voltage of the weak-inversion PMOS branches under the two tones with the LO running
 - `mn_saturation`: least drain-source voltage of MN less its saturation voltage under the two tones with the LO running, the saturation voltage read from a one-finger copy of MN on each RF pin
 - `mp_saturation`: least source-drain voltage of the weak-inversion PMOS branches under the two tones, less 4 kT/q at the run's temperature
-- `quad_current`: least current through the multiplier's A or B port (quad, follower and the port's capacitance) over its mean under the two tones, read by 0 V sources in a bench copy of the top
+- `port_current`: least current through the multiplier's A or B port (quad, follower and the port's capacitance) over its mean under the two tones, read by 0 V sources in a bench copy of the top
+- `branch_worth`: two-tone IIP3 of the whole mixer less that of a bench copy of the top with MP's gate on the supply (its capacitance kept), both under the two-tone bench's stimulus
 - `conv_gain_mismatch`: conversion gain of every sample of a fixed-seed mismatch run
 - `iip3_mismatch`: two-tone IIP3 of every sample of a fixed-seed mismatch run
 
@@ -103,7 +105,8 @@ What each row measures:
 
 Binding rows that are missed, not measured or pending:
 
-- `quad_current`, missed on the schematic, pending
+- `port_current`, missed on the schematic, pending
+- `branch_worth`, missed on the schematic, pending
 
 Stretch rows that are missed, not measured or pending:
 
@@ -111,7 +114,9 @@ Stretch rows that are missed, not measured or pending:
 
 signoff/pending lists:
 
-- `mixer:spec:quad_current`: 0.163 at slow_cold against 0.2 (0.25 at tt, 0.36 at fast_hot), read on the extracted core through 0 V sources at the multiplier's A and B ports. MN nears cut-off at the two-tone peaks at slow_cold, and the branch tuned for the intercept deepens those troughs. Three attempts on the present core, best 0.166, are in doc/notes/quad_current_slow_cold.md
+- `mixer:spec:port_current`: 0.168 at slow_cold against 0.2 (0.253 at tt, 0.364 at fast_hot), read on the extracted core through 0 V sources at the multiplier's A and B ports, in make datasheet's table run on commit 277e599. The row reads the port current (quad, follower and the port's capacitance). Its troughs fall at the LO crossover, where node A drops at about 1.6 V/ns while MN still carries 0.29 of its mean at slow_cold, and the switches' own channel current falls to 0.032 at slow_cold and 0.136 at tt, so a row on it would miss at tt too (scratch two-tone runs on the schematic, doc/notes/port_current_reading.md). Three attempts on the present core, best 0.166, are in doc/notes/quad_current_slow_cold.md
+- `mismatch:spec:conv_gain_mismatch_target`: 4.73 dB at ss, 1.08 V, 85 C (sample 4 of 8) against the 5 dB design target, in make mismatch on commit ee6fb5f (doc/mismatch.md, extracted core); the specification's 4 dB limit is met. More gain there cost intercept at slow_cold and at this crossing (doc/notes/intercept_whole_mixer.md, R0 8 % higher: 5.21 dB nominal but +5.19 dBm)
+- `mixer:spec:branch_worth`: -0.07 dB at tt against 3 dB (+8.51 dBm with the branch, +8.59 dBm with MP's gate on VDD), extracted core, in make datasheet's table run on commit 277e599; make branch gives -0.05, +0.09 and +0.25 dB at slow_cold, fast_hot and ss, 1.08 V, 85 C (doc/branch.md). Three attempts with MN past its null (a lighter branch, MN's gates AC-coupled, a branch ten times stronger) reached +0.23 dB at best (scratch runs on the schematic at tt). The branch draws its distortion current from the RF pin and returns its rectified current through VCM, and MN, with 50 times its gm, takes both back; the analysis and attempts are in doc/notes/branch_as_knob.md
 
 ## Curves
 
@@ -121,11 +126,11 @@ From the curves run (transistors, extracted core, corner tt). One tone of -30 dB
 
 | RF (GHz) | LO (GHz) | Gain (dB) |
 |---|---|---|
-| 2.2 | 2.1 | 5.56 |
-| 2.3 | 2.2 | 5.51 |
-| 2.4 | 2.3 | 5.47 |
-| 2.5 | 2.4 | 5.42 |
-| 2.6 | 2.5 | 5.37 |
+| 2.2 | 2.1 | 5.57 |
+| 2.3 | 2.2 | 5.53 |
+| 2.4 | 2.3 | 5.48 |
+| 2.5 | 2.4 | 5.43 |
+| 2.6 | 2.5 | 5.39 |
 
 ![Conversion gain against RF frequency](datasheet_gain.png)
 
@@ -135,19 +140,19 @@ Points from the curves run (transistors, extracted core, corner tt), with the tw
 
 | Input per tone (dBm) | 100 MHz (dBV) | 75 MHz (dBV) | 125 MHz (dBV) | 150 MHz (dBV) | IIP3 (dBm) |
 |---|---|---|---|---|---|
-| -25 | -26.6 | -94.0 | -26.9 | -94.9 | +8.68 |
-| -20 | -21.7 | -78.6 | -21.9 | -79.3 | +8.45 |
-| -15 | -16.7 | -63.1 | -17.0 | -63.7 | +8.18 |
-| -10 | -12.0 | -46.3 | -12.3 | -47.1 | +7.18 |
-| -5 | -8.71 | -26.8 | -8.96 | -27.4 | +4.04 |
+| -25 | -26.6 | -95.4 | -26.9 | -95.1 | +9.08 |
+| -20 | -21.6 | -79.6 | -21.9 | -79.6 | +8.82 |
+| -15 | -16.7 | -63.9 | -17.0 | -64.0 | +8.52 |
+| -10 | -11.9 | -46.8 | -12.2 | -47.2 | +7.45 |
+| -5 | -8.76 | -26.4 | -9.04 | -26.9 | +3.81 |
 
-At -15 dBm per tone the transistors give an IIP3 of +8.18 dBm and the model +3.73 dBm.
+At -15 dBm per tone the transistors give an IIP3 of +8.52 dBm and the model +3.71 dBm.
 
 ![Two-tone fundamental and third-order product against input power](datasheet_two_tone.png)
 
 ### Compression
 
-From the model run at tt (Verilog-A model fitted on the extracted core), one tone swept from -30 to 10 dBm. The input 1 dB compression point is -5.17 dBm. The single point is the transistors' gain of the same run, 5.46 dB at -30 dBm.
+From the model run at tt (Verilog-A model fitted on the extracted core), one tone swept from -30 to 10 dBm. The input 1 dB compression point is -5.19 dBm. The single point is the transistors' gain of the same run, 5.48 dB at -30 dBm.
 
 ![Model conversion gain against input power](datasheet_compression.png)
 
