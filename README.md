@@ -35,7 +35,7 @@ The transconductor and the multiplier are drawn, and every whole-mixer row takes
 | Port current of node A or B over its mean, least, own row | at least 0.2 | extracted | 0.25 | 0.17 (pending) | 0.36 |
 | IIP3 with the MP branches less that with MP's gate on the supply, own row (dB) | at least 3 at tt | extracted | -0.07 (pending) | | |
 
-In the same run, 8 fixed-seed mismatch samples at tt give a gain from 5.37 to 5.88 dB and an IIP3 from +8.21 to +8.57 dBm. The mixing and two-tone benches drive the LO through blocking capacitors since the LO termination got its centre tap on VLO, and that alone raised the IIP3 at tt by about 0.3 dB against the LO source riding on VLO ([doc/notes/lo_centre_tap.md](doc/notes/lo_centre_tap.md)). `make mismatch` ([doc/mismatch.md](doc/mismatch.md)) gives, over 8 samples each, a least IIP3 of +6.33 dBm at slow_cold and +4.93 dBm at ss, 1.08 V, 85 C, and a least gain of 5.46 and 4.73 dB there. `make crossings` ([doc/crossings.md](doc/crossings.md)) gives a least gain of 4.70 dB and a least IIP3 of +5.54 dBm over the supply and temperature crossings of each corner and seven crossings of process, passives, supply and temperature, with MN's and MP's saturation margins held at every one. Both were run on commit ee6fb5f, before the branch lift was redrawn as one strip, which moved the nominal gain and IIP3 by under 0.01 dB.
+In the same run, 8 fixed-seed mismatch samples at tt give a gain from 5.37 to 5.88 dB and an IIP3 from +8.21 to +8.57 dBm. The mixing and two-tone benches drive the LO through blocking capacitors since the LO termination got its centre tap on VLO, and that alone raised the IIP3 at tt by about 0.3 dB against the LO source riding on VLO ([doc/notes/lo_centre_tap.md](doc/notes/lo_centre_tap.md)). `make mismatch` ([doc/mismatch.md](doc/mismatch.md)) gives, over 8 samples each, a least IIP3 of +6.45 dBm at slow_cold and +4.80 dBm at ss, 1.08 V, 85 C, and a least gain of 5.67 and 4.90 dB there. `make crossings` ([doc/crossings.md](doc/crossings.md)) gives a least gain of 4.72 dB and a least IIP3 of +5.68 dBm over the supply and temperature crossings of each corner and seven crossings of process, passives, supply and temperature, with MN's and MP's saturation margins held at every one (at least 15.7 and 82 mV). Both were run on commit 277e599.
 
 The IIP3 stretch goal of +10 dBm at tt is missed. Its best figure is +8.34 dBm extracted and +9.62 dBm on the schematic, and the attempts are in [doc/notes/intercept_whole_mixer.md](doc/notes/intercept_whole_mixer.md). The model's gain is 0.60 to 0.94 dB above the transistors' at every corner, and its IIP3 1.5 to 5 dB below theirs, because the transconductor's common-mode square-law current is not in the model. The port-current row reads the quad's, the follower's and the port capacitance's current through 0 V sources in a copy of the top, and it stays pending at slow_cold. The branch row compares the mixer with a bench copy of the top whose VPG port of mlm_transconductor is on VDD, which turns MP off and keeps its capacitance, under the two-tone stimulus. `make branch` ([doc/branch.md](doc/branch.md)) gives a worth of -0.07, -0.05, +0.09 and +0.25 dB at tt, slow_cold, fast_hot and ss, 1.08 V, 85 C, against the 3 dB that the row asks at tt, so the row is pending. Three attempts with MN moved just past its third-order null and a lightly degenerated branch reached +0.23 dB at best on the schematic. The branch draws its distortion current from the RF pin and returns its rectified current through VCM, and MN, with 50 times its gm, takes both back, so the design as landed was kept. The attempts are in [doc/notes/branch_as_knob.md](doc/notes/branch_as_knob.md), the 1.08 V stack with MN past its null in [doc/notes/stack_past_null.md](doc/notes/stack_past_null.md), and a table of bias laws against MN's null in [doc/notes/mn_bias_law.md](doc/notes/mn_bias_law.md). The error budget, with the intercept split by block at each corner, is in [doc/budget.md](doc/budget.md) (`make budget`, schematic). What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 

@@ -115,7 +115,7 @@ Stretch rows that are missed, not measured or pending:
 signoff/pending lists:
 
 - `mixer:spec:port_current`: 0.168 at slow_cold against 0.2 (0.253 at tt, 0.364 at fast_hot), read on the extracted core through 0 V sources at the multiplier's A and B ports, in make datasheet's table run on commit 277e599. The row reads the port current (quad, follower and the port's capacitance). Its troughs fall at the LO crossover, where node A drops at about 1.6 V/ns while MN still carries 0.29 of its mean at slow_cold, and the switches' own channel current falls to 0.032 at slow_cold and 0.136 at tt, so a row on it would miss at tt too (scratch two-tone runs on the schematic, doc/notes/port_current_reading.md). Three attempts on the present core, best 0.166, are in doc/notes/quad_current_slow_cold.md
-- `mismatch:spec:conv_gain_mismatch_target`: 4.73 dB at ss, 1.08 V, 85 C (sample 4 of 8) against the 5 dB design target, in make mismatch on commit ee6fb5f (doc/mismatch.md, extracted core); the specification's 4 dB limit is met. More gain there cost intercept at slow_cold and at this crossing (doc/notes/intercept_whole_mixer.md, R0 8 % higher: 5.21 dB nominal but +5.19 dBm)
+- `mismatch:spec:conv_gain_mismatch_target`: 4.90 dB at ss, 1.08 V, 85 C (sample 5 of 8) against the 5 dB design target, in make mismatch on commit 277e599 (doc/mismatch.md, extracted core); the specification's 4 dB limit is met. More gain there cost intercept at slow_cold and at this crossing (doc/notes/intercept_whole_mixer.md, R0 8 % higher: 5.21 dB nominal but +5.19 dBm)
 - `mixer:spec:branch_worth`: -0.07 dB at tt against 3 dB (+8.51 dBm with the branch, +8.59 dBm with MP's gate on VDD), extracted core, in make datasheet's table run on commit 277e599; make branch gives -0.05, +0.09 and +0.25 dB at slow_cold, fast_hot and ss, 1.08 V, 85 C (doc/branch.md). Three attempts with MN past its null (a lighter branch, MN's gates AC-coupled, a branch ten times stronger) reached +0.23 dB at best (scratch runs on the schematic at tt). The branch draws its distortion current from the RF pin and returns its rectified current through VCM, and MN, with 50 times its gm, takes both back; the analysis and attempts are in doc/notes/branch_as_knob.md
 
 ## Curves
