@@ -41,12 +41,12 @@ The IIP3 stretch goal of +10 dBm at tt is missed. Its best figure is +8.34 dBm e
 
 | Drawn block | Own row | Limit | tt | slow_cold | fast_hot | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|---|---|---|
-| mlm_transconductor | transconductance per side at 2.4 GHz (mS) | at least 10 | 19.34 | 14.98 | 23.85 | 1525 | 176 |
+| mlm_transconductor | transconductance per side at 2.4 GHz (mS) | at least 10 | 19.31 | 14.97 | 23.80 | 1525 | 176 |
 | mlm_multiplier | conversion gain from the driving gates to the outputs (dB) | at least 5.4 | 7.55 | 6.48 | 7.78 | 8032 | 672 |
 
-The block figures are extracted, from `signoff run signoff/transconductor.toml` on commit aea8a00 and `signoff run signoff/multiplier.toml` on commit 0f4d259, which also pass the kit's DRC deck and LVS. The pictures are [doc/layout_transconductor.png](doc/layout_transconductor.png) and [doc/layout_multiplier.png](doc/layout_multiplier.png).
+The block figures are extracted, from `signoff run signoff/transconductor.toml` and `signoff run signoff/multiplier.toml` in CI on commit 141df24, which also pass the kit's DRC deck and LVS. The transconductor bench's one-finger MN probes on node A and B take about 0.2 % off its transconductance. The pictures are [doc/layout_transconductor.png](doc/layout_transconductor.png) and [doc/layout_multiplier.png](doc/layout_multiplier.png).
 
-The transconductor bench also prints MN's and the branch's third-order terms, from DC sweeps of the extracted transconductor on kit stand-ins of the bias and of the multiplier at LO balance, in `signoff sim signoff/transconductor.toml transconductor --corner tt,slow_cold,fast_hot` on commit 49126a1. Each g3 is that of the differential drain current against the source's open-circuit differential voltage, positive when expansive, and MN's null is the overdrive where its g3 turns compressive.
+The transconductor bench also prints MN's and the branch's third-order terms, from DC sweeps of the extracted transconductor on kit stand-ins of the bias and of the multiplier at LO balance, in `signoff sim signoff/transconductor.toml transconductor --corner tt,slow_cold,fast_hot` on commit 49126a1, and the same in CI on commit 141df24. Each g3 is that of the differential drain current against the source's open-circuit differential voltage, positive when expansive, and MN's null is the overdrive where its g3 turns compressive.
 
 | Transconductor bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
